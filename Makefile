@@ -1,0 +1,58 @@
+CONFIG := signoff/cusp.toml
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+SMALL_SIGNAL := ac noise psrr loops
+IIP3_POWERS := -45 -40 -35 -30 -25 -20
+
+# a corner of the configuration by name, or a process name at its cold corner
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+corner := $(or $(filter $(CORNER),$(CORNERS)),$(if $(filter $(CORNER),ss ff),$(CORNER)_cold))
+at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+include rtl/seq.mk
+
+.PHONY: all check-corner sim wake iip3 plots test layout pex model flow clean
+
+all: seq
+
+check-corner:
+	@test -n "$(corner)" || { echo "error: unknown corner '$(CORNER)'; use tt, ss, ff or one of $(CORNERS)" >&2; exit 2; }
+
+sim: check-corner
+	@for bench in $(SMALL_SIGNAL); do \
+	  signoff sim $(CONFIG) $$bench --corner $(corner) --samples 0 $(at) || exit 1; \
+	done
+
+wake: check-corner seq
+	signoff sim $(CONFIG) wake --corner $(corner) $(at)
+
+# two-tone sweep at typical, recorded with the run that made it
+iip3:
+	@mkdir -p results build
+	@echo "# make iip3: signoff sim $(CONFIG) iip3 --corner tt, schematic, two tones at 900 and 920 MHz" > build/iip3_sweep.txt
+	@for power in $(IIP3_POWERS); do \
+	  signoff sim $(CONFIG) iip3 --corner tt --at pin_dbm=$$power > build/iip3_run.txt || { cat build/iip3_run.txt; exit 1; }; \
+	  head -n 1 build/iip3_run.txt >> build/iip3_sweep.txt; \
+	done
+	@mv build/iip3_sweep.txt results/iip3_sweep.txt
+	@cat results/iip3_sweep.txt
+
+# datasheet curves, written to doc/ by doc/plots.py
+plots:
+	python3 doc/plots.py
+
+test: seq
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+layout pex model flow:
+	@echo "error: 'make $@' is not built yet; it stands open in signoff/pending" >&2; exit 2
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+cusp ac: gain, input match and inverter gain
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/lna.spice
+.include $ROOT/benches/fixture.spice
+
+vdd VDD 0 {vdd}
+xibias VDD IBIAS ibias_source
+
+xon VDD ENA ENB FC FCB CLAMP enabled
+
+* 50 ohm source through the off-chip 1 nF
+vsrc SRC 0 dc 0 ac 1
+rsrc SRC BOARD 50
+cblock BOARD RFIN 1n
+
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xloadp OUTP 0 mixer_load
+xloadn OUTN 0 mixer_load
+
+.control
+set num_threads=1
+op
+let vx_v = v(RFIN)
+let m1_vds_v = v(OUTP) - v(RFIN)
+let m5_vds_v = v(RFIN) - v(xdut.xcore.xcg.SINK)
+let outp_v = v(OUTP)
+let outn_v = v(OUTN)
+print vx_v m1_vds_v m5_vds_v outp_v outn_v
+
+ac dec 40 100e6 3e9
+let gain = db(v(OUTP) - v(OUTN)) - db(v(RFIN))
+let zin = 50 * v(BOARD) / (v(SRC) - v(BOARD))
+let s11 = db((zin - 50) / (zin + 50))
+let alpha = v(xdut.xcore.INVO) / v(RFIN)
+let alpha_mag = mag(alpha)
+let alpha_deg = 180 / pi * cph(alpha)
+meas ac gain_min_db min gain from=400e6 to=960e6
+meas ac gain_900_db find gain at=900e6
+meas ac s11_max_db max s11 from=400e6 to=960e6
+meas ac alpha_mag_900 find alpha_mag at=900e6
+meas ac alpha_deg_900 find alpha_deg at=900e6
+meas ac gain_3ghz_db find gain at=3e9
+wrdata ac_curves.txt gain s11
+.endc
+.end

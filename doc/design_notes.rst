@@ -1,0 +1,83 @@
+Design notes
+============
+
+Each note records a failure met while the circuit was designed, with its cause and the fix.
+Figures are from the schematic benches named in each note.
+
+Feedforward inverter noise
+--------------------------
+The first sizing had a boosted slice of one third of the common-gate load and gave a noise figure
+of 6.8 dB at typical. The inverter's noise is not cancelled, and it reaches OUTP in proportion to
+the boost, so it was 55 % of the output noise. The boosted slice was cut to one sixth and the
+inverter was given more current, which brought the figure to 4.5 dB.
+
+Common-gate gate without a bypass
+---------------------------------
+With M1's gate fed only from its diode replica, the input impedance resonated near 450 MHz and
+S11 was positive in part of the band. The replica's 1 kohm behind the gate capacitance forms an
+active inductor. VCG is now held by 10 pF at the gate.
+
+Match conductance lost to the output resistance of M1
+-----------------------------------------------------
+An ac run at ff_hot with the input admittance printed gave S11 of -9.3 dB and only 14 mS of real
+input conductance, against the 20 mS of the match. At 0.15 um, M1 has 400 ohm of output
+resistance, and the boosted output returns current through it to the input. At 0.18 um the same
+run gave 19 mS and -11.8 dB.
+
+Noise figure at the hot corners
+-------------------------------
+The first full run gave 5.26 dB at ff_hot and 5.0 dB at ss_hot. The common-gate load was the
+largest share (33 %), and its noise scales with its current over the square of gm1. M1 now runs at
+1.0 mA in a wider device, with 291 ohm of degeneration under M5 and M2 and M4 scaled up by 1.25.
+This gives 4.69 dB at ff_hot and 4.47 dB at ss_hot. Longer load channels were tried and dropped,
+because a 0.3 um pfet_01v8 carries about 50 times less current than a 0.15 um one at the same
+gate voltage.
+
+Inverter current source at ss
+-----------------------------
+The 40 um current source of the inverter could not deliver 1 mA at ss and 1.62 V, even with its
+gate at 0 V. It is now 80 um wide, and its bias diode 8 um, so its gate stays about 0.35 V above
+ground at typical.
+
+Sequencer on a coarse time step
+-------------------------------
+The first wake run raised READY after 11 cycles at fc_cyc 0 instead of 26. With a 1 ns (or, with
+method=gear, 0.5 ns) step, one counter flop of the kit's transistor netlist caught a glitch just
+after a clock edge and miscounted. The wake and func benches bound the step at 0.1 ns, where the
+count is right at every corner.
+
+Clock harmonic in the tone window
+---------------------------------
+The func bench first read 0.5 dB more gain than the ac bench. The 28th harmonic of the 32 MHz
+clock lies at 896 MHz and leaked into a 100 ns window. The window is now 250 ns, a whole number of
+periods of both the tone and the clock, and the two benches agree within 0.1 dB.
+
+Weak common-mode preset
+-----------------------
+During fast-charge the outputs fell to 0.05 V, and the common mode settled only at the moment READY
+rose. The replica that presets CMO carried 100 uA into the 20 pF of the dominant pole, so CMO was
+still at 1.0 V when charge ended, while M1 and M2 were already biased. The replica now carries
+400 uA, and the common mode settles 0.15 us before READY at typical.
+
+Amplifier mirror out of headroom
+--------------------------------
+At ss_hot with fc_cyc 0 the common mode settled only at 2.2 us. After fast-charge the outputs
+overshot to 1.4 V, and CMO then recovered at 0.1 V/us instead of the 1 V/us that the tail allows.
+The mirror of the common-mode amplifier was made of 1 um pfet_01v8, which needs 1.2 to 1.35 V of
+source-gate voltage at 10 uA. Its diode node sat 25 mV above the tail, so the input device on
+that side was a closed switch and both halves of the pair conducted. The mirror is now 0.15 um
+long, and the wake bench gives 0.92 us at ss_hot and 0.80 us or less at the other corners. The loop
+gain fell from 46 to 52 dB to 30 to 41 dB, which leaves a common-mode error of 11 mV or less.
+
+Simulator mode
+--------------
+Block benches run by hand gave a reference 17 % higher than the signoff runs. The kit's models
+expect ngspice's HSPICE-compatible mode (ngbehavior=hsa), which signoff sets and a plain ngspice
+run does not. The block benches under tests/ now run with their own .spiceinit.
+
+Amplifier tail at the low-resistor crossing
+-------------------------------------------
+With slow, cold transistors and low resistors the reference is 0.61 V, and the tail of the
+common-mode amplifier kept only 51 mV. The input pair was widened from 20 um to 60 um to lower its
+gate-source voltage, which leaves 80 mV. The cost is a common-mode error of 9.7 mV at ss_cold
+instead of 6.9 mV.

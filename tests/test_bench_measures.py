@@ -1,0 +1,100 @@
+import math
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+KIT_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+VALUE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
+
+
+def run_bench(bench, standin, **params):
+    """Run a bench deck unchanged but for its circuit, which the stand-in replaces."""
+    with open(os.path.join(ROOT, "benches", bench + ".sp")) as f:
+        lines = f.read().splitlines()
+    with open(os.path.join(CASES, standin)) as f:
+        circuit = f.read()
+    for name, value in params.items():
+        circuit, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", circuit)
+        if count != 1:
+            raise ValueError(f"{standin} has no parameter {name}")
+    body = [line for line in lines[1:]
+            if not re.match(r"\.include \$ROOT/(circuits|build)/", line)]
+    deck = [lines[0], f".lib {KIT_LIB} tt", ".temp 27", ".param vdd=1.8", circuit] + body
+    text = "\n".join(deck).replace("$ROOT", ROOT) + "\n"
+    with tempfile.TemporaryDirectory() as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as f:
+            f.write("set ngbehavior=hsa\nset num_threads=1\n")
+        with open(os.path.join(folder, "run.sp"), "w") as f:
+            f.write(text)
+        env = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=600)
+    values = {}
+    for line in done.stdout.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def two_pole_margin(gain, pole1, pole2):
+    """Phase margin in degrees of gain / ((1 + s/p1)(1 + s/p2)), found by bisection."""
+    def magnitude(f):
+        return gain / math.hypot(1, f / pole1) / math.hypot(1, f / pole2)
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+
+
+class LoopGain(unittest.TestCase):
+    def test_known_margins(self):
+        values = run_bench("loops", "loops_standin.spice")
+        self.assertAlmostEqual(values["cm_pm_deg"], two_pole_margin(300, 20e3, 20e6), delta=1.0)
+        self.assertAlmostEqual(values["inv_pm_deg"], two_pole_margin(10, 1e6, 5e6), delta=1.0)
+
+    def test_other_margin(self):
+        values = run_bench("loops", "loops_standin.spice", cm_gain=3000, cm_pole2=5e6)
+        self.assertAlmostEqual(values["cm_pm_deg"], two_pole_margin(3000, 20e3, 5e6), delta=1.0)
+
+    def test_loop_below_unity_gives_no_margin(self):
+        values = run_bench("loops", "loops_standin.spice", cm_gain=0.5)
+        self.assertNotIn("cm_pm_deg", values)
+
+
+class ToneGain(unittest.TestCase):
+    def test_known_gains(self):
+        for gain in (5, 10):
+            values = run_bench("func", "func_standin.spice", standin_gain=gain)
+            self.assertAlmostEqual(values["gain_db"], 20 * math.log10(gain), delta=0.05)
+            self.assertAlmostEqual(values["ready_us"], 0.8005, delta=0.002)
+
+
+class Intercept(unittest.TestCase):
+    def test_known_cubic(self):
+        for cubic in (-1000, -4000):
+            # two tones of 10 mV at the pin: extrapolated from the levels they give
+            amplitude = 0.01
+            fundamental = abs(10 * amplitude + 9 / 4 * cubic * amplitude ** 3)
+            product = abs(3 / 4 * cubic * amplitude ** 3)
+            expected = -30 + 10 * math.log10(fundamental / product)
+            values = run_bench("iip3", "iip3_standin.spice", standin_cubic=cubic)
+            self.assertAlmostEqual(values["pin_dbm"], -30, delta=0.05)
+            self.assertAlmostEqual(values["iip3_dbm"], expected, delta=0.2)
+
+
+class NoiseFigure(unittest.TestCase):
+    def test_resistive_terminations(self):
+        excess = 300.15 / 290
+        for termination, share in ((50, 1.0), (100, 0.5)):
+            values = run_bench("noise", "noise_standin.spice", standin_termination=termination)
+            self.assertAlmostEqual(values["nf_db"], 10 * math.log10(1 + excess * share), delta=0.02)
+
+
+if __name__ == "__main__":
+    unittest.main()
