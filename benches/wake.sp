@@ -58,6 +58,16 @@ meas tran t_fc when fc_level=0.5 rise=1
 let cm_settle_us = (t_cm - 100n) * 1e6
 let inv_settle_us = (t_inv - 100n) * 1e6
 let ready_us = (t_ready - 100n) * 1e6
+
+* a value still outside the band at the end never settled, whatever it crossed before
+meas tran cm_end_err avg cm_err from=2.9u to=3u
+meas tran inv_end_err avg inv_err from=2.9u to=3u
+if cm_end_err > 0.02
+  let cm_settle_us = 2.9
+end
+if inv_end_err > 0.02
+  let inv_settle_us = 2.9
+end
 let ready_margin_us = ready_us - cm_settle_us
 print cm_settle_us inv_settle_us ready_us ready_margin_us
 

@@ -38,15 +38,15 @@ xnb2 VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.5
 xcb2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF; the stage has its own series resistor
 
 * inverter source replica
-xpvpb VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ inverter source / 10, its vsg leaves the source 0.2 V at ss
+xpvpb VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ inverter source / 10 at the same length
 xcvpb VPB VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF keeps vpb on the supply
 
 * tail replica
 xntail VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ tail layout, 1:1
 
 * fast-charge replicas
-* Each boost branch is a 5x copy of its replica and joins it only while FC is high, so the filter
-* cap charges at six times the current towards the same final voltage.
+* each boost branch is a 5x copy of its replica and joins it only while fc is high, so the
+* filter cap charges at six times the current towards the same final voltage
 xpboostcg cgreplica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=32.5 as=32.5 pd=240 ps=240 $ 5 x 11 units
 xnboostcg cgreplica cgboost cgboostsource VSS sky130_fd_pr__nfet_01v8 w=90 l=0.18 nf=10 ad=14.4 as=14.4 pd=102 ps=102 $ five m1 replicas
 xrboostcg cgboostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.2 m=5 $ five copies of the source resistor
@@ -55,9 +55,9 @@ xnboostb5 b5replica b5boost b5boostsource VSS sky130_fd_pr__nfet_01v8 w=75 l=0.2
 xrboostb5 b5boostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.0 m=5 $ five copies of the degeneration
 
 * fast-charge switches
-* The boost branches are switched at their gates, so no switch sits in a current path. The pfet
-* halves use low vt where the node sits near 1 V: at ss, -40 C and 1.62 V neither standard half
-* of a gate conducts there.
+* the boost branches are switched at their gates, so no switch sits in a current path. the pfet
+* halves are lvt where the node sits near 1 V, because at ss, -40 C and 1.62 V neither standard
+* half of a gate conducts there
 xswboostn pbias FC pboost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
 xswboostp pbias FCB pboost VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current
 xswcgboostn cgreplica FC cgboost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no dc current

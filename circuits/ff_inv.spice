@@ -4,15 +4,15 @@
 * input coupling 2 pF
 xcin RFIN INVG sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
-* lvt pair for overdrive at ss_cold, gm near 8 mS at 1 mA
-* the pfet is half the nfet gm, because its l=0.35 gate is the largest capacitance on rfin
+* lvt pair for overdrive at ss_cold, gm near 15 mS at 0.9 mA
+* the pfet gives only a third of it, because its l=0.35 gate is the largest capacitance on rfin
 xmn INVO INVG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.1 as=10.1 pd=72 ps=72
 xmp INVO INVG FEED FEED sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 
 * diode load sets the gain near -3.2, between -2.7 (ff_hot) and -3.5 (ss_cold)
 xmd INVO INVO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=2 ad=2.83 as=2.83 pd=20.4 ps=20.4
 
-* 1 mA feed, long channel to keep supply ripple out, off when vpb is pulled to vdd
+* 0.9 mA feed, long channel to keep supply ripple out, off when vpb is pulled to vdd
 * wide enough to keep 1 mA at ss with 1.62 V
 xmcs FEED VPB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=93 ps=93
 

@@ -88,6 +88,21 @@ class Intercept(unittest.TestCase):
             self.assertAlmostEqual(values["iip3_dbm"], expected, delta=0.2)
 
 
+class Settling(unittest.TestCase):
+    def test_exponential_approach(self):
+        for tau in (200e-9, 400e-9):
+            values = run_bench("wake", "wake_standin.spice", standin_tau=tau)
+            # 0.4 V decaying into a band of 2 % of 0.8 V
+            self.assertAlmostEqual(values["cm_settle_us"], 1e6 * tau * math.log(0.4 / 0.016), delta=0.01)
+            self.assertAlmostEqual(values["inv_settle_us"], 0.1 * math.log(50), delta=0.01)
+            self.assertAlmostEqual(values["ready_us"], 0.8005, delta=0.002)
+
+    def test_settling_to_the_wrong_value_never_settles(self):
+        # passes through the band on its way to 0.75 V, 6 % low
+        values = run_bench("wake", "wake_standin.spice", standin_end=0.75)
+        self.assertGreater(values["cm_settle_us"], 2.0)
+
+
 class NoiseFigure(unittest.TestCase):
     def test_resistive_terminations(self):
         excess = 300.15 / 290

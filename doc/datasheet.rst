@@ -1,0 +1,258 @@
+CUSP datasheet
+==============
+
+CUSP is an inductorless balun LNA for 400 to 960 MHz on SKY130 at 1.8 V. It gives 18 dB or more of
+differential voltage gain from a 50 ohm single-ended input, drives a passive mixer, and is woken
+by its own sequencer from a 32 MHz clock. This edition is the first whole circuit. Every figure
+comes from the schematic with junction areas and estimated wire loads, in the run
+``signoff run signoff/cusp.toml`` of ``make test`` (CI on a clean clone, 642 s). No layout is
+drawn and the real-number model is not built, so no figure here is extracted or from the model.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - RFIN
+     - in
+     - 50 ohm single-ended input, AC coupled off chip (1 nF in the benches), DC near 0.53 V
+   * - OUTP, OUTN
+     - out
+     - differential output to the passive mixer, common mode 0.8 V (OUTP is the M1 drain)
+   * - IBIAS
+     - in
+     - 10 uA sunk from an outside reference, opened in power-down
+   * - EN
+     - in
+     - high enables; low powers down at once, with or without the clock
+   * - CLK
+     - in
+     - 32 MHz
+   * - FC_CYC[3:0]
+     - in
+     - extra fast-charge cycles, 0 to 15
+   * - READY
+     - out
+     - high once the clamp has opened
+
+Operation
+---------
+
+The common-gate stage M1 (360 um, 1.0 mA) sets the match and the common-source stage M2 (300 um,
+4.4 mA) senses the same input. Each pfet load has a plain and a boosted slice. The feedforward
+inverter (0.9 mA, gain -2.7 to -3.5 over the corners) drives the common-gate boosted slice, and the
+input drives the common-source boosted slice at unity, both through 2 pF and a 25 MHz high-pass.
+The output common mode is held at 0.8 V (0.61 to 0.94 V over the res_high_po corners) by a
+five-transistor OTA whose 20 pF dominant pole is returned to VDD.
+
+.. list-table:: power states
+   :header-rows: 1
+
+   * - state
+     - FC
+     - CLAMP
+     - READY
+     - length
+   * - off (EN low)
+     - 0
+     - 1
+     - 0
+     - every current path open, IBIAS opened, clock may stop
+   * - sync
+     - 0
+     - 1
+     - 0
+     - 2 cycles
+   * - charge
+     - 1
+     - 1
+     - 0
+     - 8 + FC_CYC cycles: bias filters charged by 5x replicas, CMO preset to a 400 uA replica
+   * - settle
+     - 0
+     - 1
+     - 0
+     - 16 cycles
+   * - ready
+     - 0
+     - 0
+     - 1
+     - until EN falls
+
+READY rises 0.82 us after EN at FC_CYC 0 and 1.29 us at FC_CYC 15. Depending on where EN falls
+between clock edges, READY can come up to 31 ns later, so at FC_CYC 15 it can reach 1.31 us.
+
+Performance
+-----------
+
+Limits are those of the CUSP specification. The crossing ss_cold_lowres (ss, 1.62 V, -40 C, low
+resistors and capacitors) is a corner of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_cold_lowres
+   * - gain, least over 400 to 960 MHz (dB)
+     - >= 14
+     - 20.30
+     - 21.92
+     - 21.27
+     - 19.30
+     - 18.26
+     - 20.28
+   * - noise figure at 900 MHz (dB)
+     - <= 5
+     - 3.99
+     - 3.36
+     - 4.48
+     - 3.43
+     - 4.70
+     - 3.57
+   * - S11, largest over 400 to 960 MHz (dB)
+     - <= -8
+     - -9.84
+     - -9.17
+     - -8.98
+     - -10.71
+     - -10.30
+     - -9.59
+   * - PSRR, least of 20 mismatch samples (dB)
+     - >= 18
+     - 33.5
+     - 28.9
+     - 28.9
+     - 36.5
+     - 34.7
+     - not run
+   * - common-mode loop phase margin (deg)
+     - >= 50
+     - 75.6
+     - 70.7
+     - 72.4
+     - 78.9
+     - 80.0
+     - 72.6
+   * - inverter loop phase margin (deg)
+     - >= 50
+     - 105.8
+     - 102.0
+     - 102.8
+     - 109.2
+     - 109.5
+     - 100.7
+   * - common mode settled, FC_CYC 0 / 15 (us)
+     - <= 2
+     - 0.65 / 0.82
+     - 0.80 / 1.06
+     - 0.92 / 1.05
+     - 0.49 / 0.89
+     - 0.46 / 0.89
+     - 0.65 / 0.82
+   * - inverter settled (us)
+     - <= 2
+     - 0.48
+     - 0.62
+     - 0.73
+     - 0.30
+     - 0.28
+     - 0.47
+   * - READY after settling, FC_CYC 0 (us)
+     - >= 0
+     - 0.17
+     - 0.03
+     - -0.10
+     - 0.34
+     - 0.36
+     - 0.17
+   * - whole-circuit gain at 900 MHz (dB)
+     - >= 14
+     - 20.28
+     - 21.90
+     - 21.25
+     - 19.29
+     - 18.26
+     - 20.26
+   * - inverter gain at 900 MHz
+     - -2 to -4
+     - -3.18
+     - -3.47
+     - -3.34
+     - -2.84
+     - -2.69
+     - -3.25
+   * - amplifier tail voltage (V)
+     - >= 0.05
+     - 0.29
+     - 0.23
+     - 0.39
+     - 0.18
+     - 0.32
+     - 0.08
+   * - clamp differential during charge (mV)
+     -
+     - 171
+     - 48
+     - 216
+     - 32
+     - 65
+     - 42
+
+.. list-table:: figures at one corner
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+     - corner
+   * - supply power, enabled and settled
+     - <= 18 mW
+     - 13.2 mW
+     - tt
+   * - power-down current, VDD and IBIAS, clock stopped
+     - <= 2 uA
+     - 0.012 uA
+     - ff_hot
+   * - noise figure at 900 MHz (stretch)
+     - <= 3.5 dB
+     - 3.99 dB, missed
+     - tt
+   * - IIP3, two tones at 900 and 920 MHz of -30 dBm (stretch)
+     - >= -15 dBm
+     - -4.6 dBm
+     - tt
+
+The noise figure is referred to a 290 K source with a noiseless source resistor, so it holds at
+-40 and 85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt) gives -4.1 to -4.4 dBm
+from -45 to -25 dBm per tone, with a third-order slope of 3.0. At ss_hot the common mode settles
+0.10 us after READY at FC_CYC 0 and 0.24 us before it at FC_CYC 15. That case is open in
+signoff/pending.
+
+Curves
+------
+
+The curves are written by ``make plots`` (doc/plots.py), from the ac and noise benches at three
+corners, on the schematic.
+
+.. image:: gain_s11.png
+
+.. image:: noise_figure.png
+
+Not yet characterised
+---------------------
+
+Extracted figures, the real-number model and its agreement with the transistors, the sequencer's
+logic bench and its place-and-route slack are not built yet. They stand in signoff/pending.

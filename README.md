@@ -25,7 +25,7 @@ clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
                   |
           VB5 --| M5, 291 ohm to VSS
 
-    RFIN -> Cin -> inverter (lvt, 1 mA fed) -> Cb3 -> G3B     CMG -> Rg3 -> G3B
+    RFIN -> Cin -> inverter (lvt, 0.9 mA fed) -> Cb3 -> G3B   CMG -> Rg3 -> G3B
     RFIN ----------------------------------------> Cb4 -> G4B     CMG -> Rg4 -> G4B
     RFIN ----------------------------------------> Ccs -> G2      VB2 -> Rcs -> G2
     20 uA x 40 kohm (res_high_po) = Vref -> OTA -> CMO = CMG (20 pF to VDD)
@@ -39,7 +39,20 @@ circuits/wires.spice), from the run `signoff run signoff/cusp.toml` recorded in
 [doc/datasheet.rst](doc/datasheet.rst). No layout is drawn yet, so no figure is extracted, and the
 real-number model is not built.
 
-RESULTS_TABLE
+| figure | limit of the specification | result over the five corners and the crossing | source |
+|---|---|---|---|
+| differential gain, 400 to 960 MHz | 14 dB or more | 18.3 dB (ff_hot) to 21.9 dB | schematic, ac |
+| noise figure at 900 MHz | 5 dB or less | 3.4 to 4.7 dB (ff_hot); 4.0 dB at tt against the 3.5 dB stretch goal | schematic, noise |
+| S11, 400 to 960 MHz | -8 dB or less | -10.7 to -9.0 dB (ss_hot) | schematic, ac |
+| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 28.9 dB (ss_hot, 20 mismatch samples) or more | schematic, psrr |
+| common-mode loop phase margin | 50 degrees or more | 70.7 (ss_cold) to 80.0 degrees | schematic, loops |
+| supply power at typical | 18 mW or less | 13.2 mW | schematic, wake |
+| common mode within 2 % after enable | 2 us or less | 0.46 to 1.06 us (ss_cold, FC_CYC 15) | schematic with the sequencer, wake |
+| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.012 uA | schematic with the sequencer, pdn |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | 20.3 dB at tt, 18.3 dB (ff_hot) or more | schematic with the sequencer, func |
+| IIP3, two tones at typical | -15 dBm or better (stretch) | -4.6 dBm | schematic, iip3 |
+| model gain against transistors | within 0.5 dB | not built | |
+| extracted gain, noise figure, S11 and phase margin | as above | not built (no layout) | |
 
 ## Setting up and running
 
@@ -76,4 +89,6 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI_TIME
+CI runs `bash .ci/run` in a fresh clone. Its last run took 642 s of wall time on 8 cores, about
+10 minutes of which are the signoff run. The sign-off ends SIGNOFF OPEN while the rows listed in
+signoff/pending are open.
