@@ -39,6 +39,19 @@ The 40 um current source of the inverter could not deliver 1 mA at ss and 1.62 V
 gate at 0 V. It is now 80 um wide, and its bias diode 8 um, so its gate stays about 0.35 V above
 ground at typical.
 
+Reference switch at ss and -40 C
+--------------------------------
+A standard nfet in series with IBIAS passed only 5.7 uA of the 10 uA at ss, -40 C and 1.62 V,
+because its source sits at the 0.7 V reference gate. The switch is an nfet_01v8_lvt.
+
+Bias filters too slow for fast-charge
+-------------------------------------
+Shorting the 50 kohm filter resistors during fast-charge still left VCG and VB5 about 0.5 us from
+their final values, because the replicas alone charge the 10 pF filter caps. While FC is high a
+5x copy of each replica joins it, switched at its gates, and the filters settle within 1 % in
+205 ns or less at the five corners (block bench tests/bias_check.sp). The pfet halves of the filter
+switches are lvt, since neither standard half conducts near 1 V at ss, -40 C and 1.62 V.
+
 Sequencer on a coarse time step
 -------------------------------
 The first wake run raised READY after 11 cycles at fc_cyc 0 instead of 26. With a 1 ns (or, with
@@ -68,6 +81,14 @@ source-gate voltage at 10 uA. Its diode node sat 25 mV above the tail, so the in
 that side was a closed switch and both halves of the pair conducted. The mirror is now 0.15 um
 long, and the wake bench gives 0.92 us at ss_hot and 0.80 us or less at the other corners. The loop
 gain fell from 46 to 52 dB to 30 to 41 dB, which leaves a common-mode error of 11 mV or less.
+
+Preset switch at 1.62 V
+-----------------------
+With the short mirror, READY at ss_hot and fc_cyc 0 still rose 0.10 us before the common mode had
+settled. The 4 um transmission gate that presets CMO has several kohm at 1.62 V and ss, so the
+20 pF of the dominant pole was still 60 mV above the replica when charge ended, and the outputs
+sat near ground through the whole charge. The gate is now 40 um, and the common mode settles
+before READY at every corner.
 
 Simulator mode
 --------------
