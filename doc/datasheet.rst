@@ -5,7 +5,7 @@ CUSP is an inductorless balun LNA for 400 to 960 MHz on SKY130 at 1.8 V. It give
 differential voltage gain from a 50 ohm single-ended input, drives a passive mixer, and is woken
 by its own sequencer from a 32 MHz clock. This edition is the first whole circuit. Every figure
 comes from the schematic with junction areas and estimated wire loads, in the run
-``signoff run signoff/cusp.toml`` of ``make test`` (CI on a clean clone, 642 s). No layout is
+``signoff run signoff/cusp.toml`` of ``make test`` (CI on a clean clone, 729 s). No layout is
 drawn and the real-number model is not built, so no figure here is extracted or from the model.
 
 Pins
@@ -156,36 +156,36 @@ resistors and capacitors) is a corner of the project's own configuration.
      - 100.7
    * - common mode settled, FC_CYC 0 / 15 (us)
      - <= 2
-     - 0.65 / 0.82
-     - 0.80 / 1.06
-     - 0.92 / 1.05
-     - 0.49 / 0.89
-     - 0.46 / 0.89
-     - 0.65 / 0.82
+     - 0.57 / 0.83
+     - 0.74 / 1.03
+     - 0.75 / 1.01
+     - 0.44 / 0.91
+     - 0.45 / 0.92
+     - 0.61 / 0.83
    * - inverter settled (us)
      - <= 2
-     - 0.48
-     - 0.62
-     - 0.73
-     - 0.30
-     - 0.28
-     - 0.47
+     - 0.41
+     - 0.57
+     - 0.56
+     - 0.26
+     - 0.27
+     - 0.43
    * - READY after settling, FC_CYC 0 (us)
      - >= 0
-     - 0.17
-     - 0.03
-     - -0.10
-     - 0.34
-     - 0.36
-     - 0.17
+     - 0.26
+     - 0.09
+     - 0.07
+     - 0.38
+     - 0.37
+     - 0.21
    * - whole-circuit gain at 900 MHz (dB)
      - >= 14
-     - 20.28
+     - 20.29
      - 21.90
-     - 21.25
+     - 21.26
      - 19.29
      - 18.26
-     - 20.26
+     - 20.27
    * - inverter gain at 900 MHz
      - -2 to -4
      - -3.18
@@ -204,12 +204,12 @@ resistors and capacitors) is a corner of the project's own configuration.
      - 0.08
    * - clamp differential during charge (mV)
      -
-     - 171
-     - 48
-     - 216
-     - 32
-     - 65
-     - 42
+     - 168
+     - 51
+     - 228
+     - 46
+     - 82
+     - 33
 
 .. list-table:: figures at one corner
    :header-rows: 1
@@ -237,9 +237,8 @@ resistors and capacitors) is a corner of the project's own configuration.
 
 The noise figure is referred to a 290 K source with a noiseless source resistor, so it holds at
 -40 and 85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt) gives -4.1 to -4.4 dBm
-from -45 to -25 dBm per tone, with a third-order slope of 3.0. At ss_hot the common mode settles
-0.10 us after READY at FC_CYC 0 and 0.24 us before it at FC_CYC 15. That case is open in
-signoff/pending.
+from -45 to -25 dBm per tone, with a third-order slope of 3.0. READY rises after the common mode
+has settled at every corner, 0.07 us after it at the least (ss_hot, FC_CYC 0).
 
 Curves
 ------

@@ -47,7 +47,7 @@ real-number model is not built.
 | 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 28.9 dB (ss_hot, 20 mismatch samples) or more | schematic, psrr |
 | common-mode loop phase margin | 50 degrees or more | 70.7 (ss_cold) to 80.0 degrees | schematic, loops |
 | supply power at typical | 18 mW or less | 13.2 mW | schematic, wake |
-| common mode within 2 % after enable | 2 us or less | 0.46 to 1.06 us (ss_cold, FC_CYC 15) | schematic with the sequencer, wake |
+| common mode within 2 % after enable | 2 us or less | 0.44 to 1.03 us (ss_cold, FC_CYC 15) | schematic with the sequencer, wake |
 | power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.012 uA | schematic with the sequencer, pdn |
 | whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | 20.3 dB at tt, 18.3 dB (ff_hot) or more | schematic with the sequencer, func |
 | IIP3, two tones at typical | -15 dBm or better (stretch) | -4.6 dBm | schematic, iip3 |
@@ -89,6 +89,6 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. Its last run took 642 s of wall time on 8 cores, about
+CI runs `bash .ci/run` in a fresh clone. Its last run took 729 s of wall time on 8 cores, about
 10 minutes of which are the signoff run. The sign-off ends SIGNOFF OPEN while the rows listed in
 signoff/pending are open.
