@@ -236,7 +236,7 @@ resistors and capacitors) is a corner of the project's own configuration.
      - tt
 
 The noise figure is referred to a 290 K source with a noiseless source resistor, so it holds at
--40 and 85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt) gives -4.1 to -4.4 dBm
+-40 and 85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt) gives -4.2 to -4.6 dBm
 from -45 to -25 dBm per tone, with a third-order slope of 3.0. READY rises after the common mode
 has settled at every corner, 0.07 us after it at the least (ss_hot, FC_CYC 0).
 
