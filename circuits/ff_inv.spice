@@ -13,7 +13,7 @@ xmp INVO INVG FEED FEED sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=5 ad=7.83 as=
 xmd INVO INVO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=2 ad=2.83 as=2.83 pd=20.4 ps=20.4
 
 * 0.9 mA feed, long channel to keep supply ripple out, off when vpb is pulled to vdd
-* wide enough to keep 1 mA at ss with 1.62 V
+* wide enough to hold that current at ss with 1.62 V (0.89 mA at ss_cold)
 xmcs FEED VPB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=93 ps=93
 
 * feed bypass 5 pF so the pfet adds its gm at rf
