@@ -22,12 +22,12 @@ set num_threads=1
 op
 let vx_v = v(RFIN)
 let m1_vds_v = v(OUTP) - v(RFIN)
-let m5_vds_v = v(RFIN) - v(xdut.xcore.xcg.SINK)
+let m5_vds_v = v(RFIN) - v(xdut.xcore.SINK)
 let outp_v = v(OUTP)
 let outn_v = v(OUTN)
 print vx_v m1_vds_v m5_vds_v outp_v outn_v
 
-ac dec 40 100e6 3e9
+ac dec 40 1e6 20e9
 let gain = db(v(OUTP) - v(OUTN)) - db(v(RFIN))
 let zin = 50 * v(BOARD) / (v(SRC) - v(BOARD))
 let s11 = db((zin - 50) / (zin + 50))
@@ -40,6 +40,20 @@ meas ac s11_max_db max s11 from=400e6 to=960e6
 meas ac alpha_mag_900 find alpha_mag at=900e6
 meas ac alpha_deg_900 find alpha_deg at=900e6
 meas ac gain_3ghz_db find gain at=3e9
+
+* real input admittance at the pin, behind the 1 nF, over the whole sweep
+let yin = (v(SRC) - v(BOARD)) / 50 / v(RFIN)
+let gin_ms = 1000 * real(yin)
+meas ac gin_min_ms min gin_ms
+
+* balance of outp against outn; the ideal is equal and opposite
+let balance = -v(OUTP) / v(OUTN)
+let balance_db = db(balance)
+let balance_deg = 180 / pi * cph(balance)
+meas ac imbalance_400_db find balance_db at=400e6
+meas ac imbalance_900_db find balance_db at=900e6
+meas ac imbalance_400_deg find balance_deg at=400e6
+meas ac imbalance_900_deg find balance_deg at=900e6
 wrdata ac_curves.txt gain s11
 .endc
 .end

@@ -26,11 +26,10 @@ xloadn OUTN 0 mixer_load
 set num_threads=1
 op
 let cmg_v = v(CMG)
-let tail_v = v(xcore.xcmfb.TAIL)
+let tail_v = v(xcore.TAIL)
 let vref_v = v(IREF)
-let cm_error_mv = 1000 * (v(xcore.xcmfb.MID) - v(IREF))
-let preset_error_mv = 1000 * (v(VREP) - v(CMG))
-print cmg_v tail_v vref_v cm_error_mv preset_error_mv
+let cm_error_mv = 1000 * (v(xcore.MID) - v(IREF))
+print cmg_v tail_v vref_v cm_error_mv
 
 * common-mode loop, voltage then current injection
 alter @vcmprobe[acmag] = 1

@@ -1,4 +1,4 @@
-cusp noise: noise figure at 900 MHz and its largest contributors
+cusp noise: noise figure at 900 MHz
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/lna.spice
 .include $ROOT/benches/fixture.spice
@@ -23,18 +23,6 @@ noise v(OUTP, OUTN) vsrc lin 2 900e6 901e6 1
 setplot noise1
 let nf_db = 10 * log10(1 + inoise_spectrum[0]^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
-setplot noise2
-
-* shares of the output noise power, in percent
-let total = onoise_total^2 / 100
-let share_m1 = onoise_total.m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8^2 / total
-let share_m5 = (onoise_total.m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xdut.xcore.xcg.xrdeg1.rbody^2 + onoise_total_r.xdut.xcore.xcg.xrdeg1.rhead^2 + onoise_total_r.xdut.xcore.xcg.xrdeg2.rbody^2 + onoise_total_r.xdut.xcore.xcg.xrdeg2.rhead^2) / total
-let share_m2 = onoise_total.m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8^2 / total
-let share_m3 = (onoise_total.m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8^2) / total
-let share_m4 = (onoise_total.m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b.msky130_fd_pr__pfet_01v8^2) / total
-let share_inverter = (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
-let share_sense = (onoise_total_r.xdut.xcore.xcmfb.xrs1.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs1.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2.rhead^2) / total
-print share_m1 share_m5 share_m2 share_m3 share_m4 share_inverter share_sense
 
 * curve over the band for the datasheet
 noise v(OUTP, OUTN) vsrc dec 20 300e6 1.2e9

@@ -19,22 +19,27 @@ xpsink nsink pbias VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=5.22 as=5.
 * the small reference gate at enable
 xnsink nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.915 as=3.915 pd=29.61 ps=29.61 $ same 5 uA unit as the reference
 xnvpb VPB nsink VSS VSS sky130_fd_pr__nfet_01v8 w=69 l=1 nf=23 ad=10.44 as=10.44 pd=78.96 ps=78.96 $ 23 units, about 105 uA
-xnrep IREP nsink VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=80 ad=35.23 as=35.23 pd=266.5 ps=266.5 $ 400 uA, presets 20 pF of cc in 50 ns
+xnrep IREP nrep VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=80 ad=35.23 as=35.23 pd=266.5 ps=266.5 $ 400 uA, presets 20 pF of cc in 50 ns
+
+* the preset replica runs only while fc is high, since its 0.7 mW has no use once charge ends
+xswrepn nsink FC nrep VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges the 2 pF gate in about 30 ns
+xswrepp nsink FCB nrep VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same
+xclamprep nrep FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the replica off outside charge
 
 * common-gate replica
-xncg cgreplica cgreplica cgsource VSS sky130_fd_pr__nfet_01v8 w=18 l=0.18 nf=2 ad=3.91 as=3.91 pd=27.9 ps=27.9 $ m1 / 20 at its current density
+xncg cgreplica cgreplica cgsource VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 nf=7 ad=2.89 as=2.89 pd=23.5 ps=23.5 $ m1 / 20.6 in its own 2.5 um fingers
 xrcg cgsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.2 $ 10.7 kohm, puts vx near 0.53 V at typical
 xrcgfilter cgreplica VCG VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm
 xccg VCG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF, also the rf ground of the m1 gate
 
 * input sink replica
-xnb5 b5replica b5replica b5source VSS sky130_fd_pr__nfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ m5 / 20
+xnb5 b5replica b5replica b5source VSS sky130_fd_pr__nfet_01v8 w=15 l=0.25 nf=6 ad=2.48 as=2.48 pd=20.2 ps=20.2 $ m5 / 20 in its own 2.5 um fingers
 xrb5 b5source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.0 $ 5.8 kohm, 20 x 291 ohm
 xrb5filter b5replica VB5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm
 xcb5 VB5 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF
 
 * common-source replica
-xnb2 VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ m2 / 20
+xnb2 VB2 VB2 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=2.48 as=2.48 pd=20.2 ps=20.2 $ m2 / 20 in its own 2.5 um fingers
 xcb2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF; the stage has its own series resistor
 
 * inverter source replica
@@ -48,10 +53,10 @@ xntail VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 p
 * each boost branch is a 5x copy of its replica and joins it only while fc is high, so the
 * filter cap charges at six times the current towards the same final voltage
 xpboostcg cgreplica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=32.5 as=32.5 pd=240 ps=240 $ 5 x 11 units
-xnboostcg cgreplica cgboost cgboostsource VSS sky130_fd_pr__nfet_01v8 w=90 l=0.18 nf=10 ad=14.4 as=14.4 pd=102 ps=102 $ five m1 replicas
+xnboostcg cgreplica cgboost cgboostsource VSS sky130_fd_pr__nfet_01v8 w=87.5 l=0.18 nf=35 ad=14.4 as=14.4 pd=117 ps=117 $ five m1 replicas
 xrboostcg cgboostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.2 m=5 $ five copies of the source resistor
 xpboostb5 b5replica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=32.5 as=32.5 pd=240 ps=240 $ 5 x 11 units
-xnboostb5 b5replica b5boost b5boostsource VSS sky130_fd_pr__nfet_01v8 w=75 l=0.25 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ five m5 replicas
+xnboostb5 b5replica b5boost b5boostsource VSS sky130_fd_pr__nfet_01v8 w=75 l=0.25 nf=30 ad=12.4 as=12.4 pd=101 ps=101 $ five m5 replicas
 xrboostb5 b5boostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.0 m=5 $ five copies of the degeneration
 
 * fast-charge switches

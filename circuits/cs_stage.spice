@@ -2,11 +2,12 @@
 
 .subckt cs_stage RFIN OUTN VB2 VSS
 * coupling 5 pF, about 6x the gate and miller load of m2
-xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 
 * gate feed 10 kohm, 3 MHz corner with the coupling cap
 xrcs VB2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2
 
 * m2 at 4.4 mA for gm2 near 50 mS, twice the cg stage and its noise share below a quarter
-xm2 OUTN G2 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=44.9 as=44.9 pd=319 ps=319
+* 2.5 um fingers, because at 10 um the gate resistance times gm was 0.45
+xm2 OUTN G2 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
 .ends cs_stage

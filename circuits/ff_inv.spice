@@ -2,22 +2,23 @@
 
 .subckt ff_inv VDD VSS RFIN INVO INVF INVG VPB
 * input coupling 2 pF
-xcin RFIN INVG sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+xcin RFIN INVG sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
 
 * lvt pair for overdrive at ss_cold, gm near 15 mS at 0.9 mA
 * the pfet gives only a third of it, because its l=0.35 gate is the largest capacitance on rfin
-xmn INVO INVG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.1 as=10.1 pd=72 ps=72
-xmp INVO INVG FEED FEED sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+* 2.5 um fingers on all three for a low gate resistance
+xmn INVO INVG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=9.9 as=10.62 pd=67.9 ps=73.5
+xmp INVO INVG FEED FEED sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=18 ad=7.43 as=8.15 pd=50.9 ps=56.5
 
 * diode load sets the gain near -3.2, between -2.7 (ff_hot) and -3.5 (ss_cold)
-xmd INVO INVO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=2 ad=2.83 as=2.83 pd=20.4 ps=20.4
+xmd INVO INVO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=5 ad=2.52 as=2.52 pd=17.5 ps=17.5
 
 * 0.9 mA feed, long channel to keep supply ripple out, off when vpb is pulled to vdd
 * wide enough to hold that current at ss with 1.62 V (0.89 mA at ss_cold)
 xmcs FEED VPB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=93 ps=93
 
 * feed bypass 5 pF so the pfet adds its gm at rf
-xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 
 * bias-only feedback 20 kohm, loads rfin by 0.2 mS
 xrf INVO INVF VSS sky130_fd_pr__res_high_po w=0.69 l=41.4
