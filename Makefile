@@ -12,7 +12,7 @@ at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/seq.mk
 
-.PHONY: all check-corner sim wake iip3 plots test layout pex model flow clean
+.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares model flow clean
 
 all: seq
 
@@ -42,7 +42,7 @@ iip3:
 plots:
 	python3 doc/plots.py
 
-test: seq
+test: seq layout
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
@@ -51,7 +51,25 @@ test: seq
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-layout pex model flow:
+# drawn core: magic script into build/layout, then the picture in doc/
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q '^core drawn' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout/core.tcl did not finish" >&2; exit 1; }
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
+
+pex: layout
+	signoff extract signoff/core.toml core
+
+# contributors to the output noise, schematic device names, so never on the extraction
+noise-shares: check-corner
+	signoff sim $(CONFIG) noise_shares --corner $(corner) --schematic $(at)
+
+model flow:
 	@echo "error: 'make $@' is not built yet; it stands open in signoff/pending" >&2; exit 2
 
 clean:

@@ -2,7 +2,7 @@
 
 .subckt cs_stage RFIN OUTN VB2 VSS
 * coupling 5 pF, about 6x the gate and miller load of m2
-xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=3
 
 * gate feed 10 kohm, 3 MHz corner with the coupling cap
 xrcs VB2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2

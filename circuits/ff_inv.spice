@@ -18,7 +18,7 @@ xmd INVO INVO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=5 ad=2.52 as=2.
 xmcs FEED VPB VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=93 ps=93
 
 * feed bypass 5 pF so the pfet adds its gm at rf
-xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=3
 
 * bias-only feedback 20 kohm, loads rfin by 0.2 mS
 xrf INVO INVF VSS sky130_fd_pr__res_high_po w=0.69 l=41.4

@@ -1,0 +1,936 @@
+# um to internal units (5 nm)
+proc u {value} { return [expr {int(round($value * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# contact boxes of magic's minimum size
+proc via {layer x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16 via4 0.59 mcon 0.085} $layer]
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+# via1 on a vertical metal1 strip, with the extra metal1 that via.5a asks for
+proc via1v {x y} {
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    via via1 $x $y
+}
+
+proc place {gen name x y args} {
+    box 0 0 0 0
+    set mirror 0
+    if {[lindex $args 0] eq "mirror"} { set mirror 1; set args [lrange $args 1 end] }
+    magic::gencell sky130::sky130_fd_pr__$gen $name {*}$args
+    select cell $name
+    if {$mirror} { sideways }
+    set b [box values]
+    set dx [expr {[u $x] - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {[u $y] - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+# generated mos with its straps: m2 bar over the odd and over the even strips, gate bars
+# at both ends joined around the ring sides, and a gate tab on metal2 above and below
+proc mos {gen name cx cy w l nf {flip 0} {tabstep 6.0} args} {
+    global dev
+    set wf [expr {double($w) / $nf}]
+    set hw [expr {$wf / 2.0}]
+    set pmos [string match p* $gen]
+    place $gen $name $cx $cy w $wf l $l nf $nf viagt 100 viagb 100 {*}$args
+    if {$nf > 1} {
+        set pitch [expr {max(0.48, $l + 0.29)}]
+        set strips {}
+        for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$cx + ($j - $nf / 2.0) * $pitch}] }
+        set gates {}
+        for {set k 0} {$k < $nf} {incr k} { lappend gates [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}] }
+    } else {
+        set edge [expr {$l / 2.0 + 0.145}]
+        set strips [list [expr {$cx - $edge}] [expr {$cx + $edge}]]
+        set gates [list $cx]
+    }
+    set rx [expr {[lindex $strips end] - $cx + 0.57}]
+    set ry [expr {$hw + ($pmos ? 0.83 : 0.785)}]
+    set g0 [expr {$hw + ($pmos ? 0.205 : 0.16)}]
+    set g1 [expr {$hw + ($pmos ? 0.435 : 0.39)}]
+    set p0 [expr {$hw + ($pmos ? 0.10 : 0.11)}]
+    set p1 [expr {$hw + ($pmos ? 0.485 : 0.44)}]
+    set left [expr {[lindex $gates 0] - $l / 2.0}]
+    set right [expr {[lindex $gates end] + $l / 2.0}]
+
+    # poly and metal1 gate bars at both ends, joined over the ring sides
+    foreach side {1 -1} {
+        rect poly $left [expr {$cy + $side * $p0}] $right [expr {$cy + $side * $p1}]
+        rect metal1 [expr {$cx - $rx - 0.085}] [expr {$cy + $side * $g0}] [expr {$cx + $rx + 0.085}] [expr {$cy + $side * $g1}]
+    }
+    foreach side {1 -1} {
+        set x [expr {$cx + $side * $rx}]
+        rect metal1 [expr {$x - 0.085}] [expr {$cy - $g1}] [expr {$x + 0.085}] [expr {$cy + $g1}]
+    }
+
+    # source and drain bars
+    set x1 [expr {[lindex $strips 0] - 0.13}]
+    set x2 [expr {[lindex $strips end] + 0.13}]
+    # bars over 3 um wide need the wider metal2 spacing
+    set gap [expr {$hw > 1.5 ? 0.15 : 0.07}]
+    set trim [expr {$hw > 1.5 ? 0.1 : 0.02}]
+    set upper [list $x1 [expr {$cy + $gap}] $x2 [expr {$cy + $hw - $trim}]]
+    set lower [list $x1 [expr {$cy - $hw + $trim}] $x2 [expr {$cy - $gap}]]
+    rect metal2 {*}$upper
+    rect metal2 {*}$lower
+    if {$flip} { set odd $lower; set even $upper } else { set odd $upper; set even $lower }
+    set j 0
+    foreach x $strips {
+        if {($j + $flip) % 2} { via1v $x [expr {$cy + $hw / 2.0 + 0.025}] } else { via1v $x [expr {$cy - $hw / 2.0 - 0.025}] }
+        incr j
+    }
+
+    # gate tabs on metal2, every tabstep along the bars
+    set count [expr {max(1, int(floor(2.0 * $rx / $tabstep)))}]
+    set tabx {}
+    for {set k 0} {$k < $count} {incr k} { lappend tabx [expr {$cx + ($k - ($count - 1) / 2.0) * $tabstep}] }
+    set taby {}
+    foreach side {1 -1} {
+        set yc [expr {$cy + $side * ($g0 + 0.16)}]
+        foreach x $tabx {
+            via1v $x $yc
+            rect metal2 [expr {$x-0.13}] [expr {$yc-0.16}] [expr {$x+0.13}] [expr {$yc+0.16}]
+        }
+        lappend taby $yc
+    }
+    dict set dev $name [dict create cx $cx cy $cy rx $rx ry $ry odd $odd even $even tabx $tabx taby $taby strips $strips hw $hw]
+    return [dict get $dev $name]
+}
+
+# port label on a patch of metal painted in the top cell
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# metal2 to metal4 at one point
+proc stack24 {x y} {
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
+    via via2 $x $y
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    via via3 $x $y
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+
+# metal2 to metal3 at one point
+proc stack23 {x y} {
+    rect metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
+    via via2 $x $y
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+
+# metal3 to metal4 at one point
+proc stack34 {x y} {
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    via via3 $x $y
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+
+# a row of generated mos cells centred on xmid, 0.5 um between their ring centre lines
+# items: {gen name w l nf gate}; returns the list of device dicts
+proc cell_rx {gen l nf} {
+    if {$nf > 1} { return [expr {$nf / 2.0 * max(0.48, $l + 0.29) + 0.57}] }
+    return [expr {$l / 2.0 + 0.145 + 0.57}]
+}
+
+proc row {xmid cy flip items} {
+    global dev
+    set width [expr {0.5 * ([llength $items] - 1)}]
+    foreach item $items {
+        lassign $item gen name w l nf gate
+        set width [expr {$width + 2 * [cell_rx $gen $l $nf]}]
+    }
+    set edge [expr {$xmid - $width / 2.0}]
+    set out {}
+    foreach item $items {
+        lassign $item gen name w l nf gate
+        set rx [cell_rx $gen $l $nf]
+        set d [mos $gen $name [expr {$edge + $rx}] $cy $w $l $nf $flip]
+        dict set d gate $gate
+        dict set dev $name gate $gate
+        lappend out $d
+        set edge [expr {$edge + 2 * $rx + 0.5}]
+    }
+    set first [lindex $out 0]
+    set last [lindex $out end]
+    set x1 [expr {[dict get $first cx] - [dict get $first rx]}]
+    set x2 [expr {[dict get $last cx] + [dict get $last rx]}]
+    set ry [dict get $first ry]
+
+    # ring metal1 continuous along the row
+    foreach side {1 -1} {
+        rect metal1 [expr {$x1 - 0.085}] [expr {$cy + $side * $ry - 0.115}] [expr {$x2 + 0.085}] [expr {$cy + $side * $ry + 0.115}]
+    }
+    if {[string match p* [lindex $items 0 0]]} {
+        rect nwell [expr {$x1 - 0.265}] [expr {$cy - $ry - 0.265}] [expr {$x2 + 0.265}] [expr {$cy + $ry + 0.265}]
+    }
+    return $out
+}
+
+# gate tabs of the cells with this gate net to a metal3 line at height y
+proc tabs_to_line {cells gate y side} {
+    foreach d $cells {
+        if {[dict get $d gate] ne $gate} continue
+        set t [lindex [dict get $d taby] [expr {$side > 0 ? 0 : 1}]]
+        foreach x [dict get $d tabx] {
+            rect metal2 [expr {$x - 0.13}] [expr {min($t, $y)}] [expr {$x + 0.13}] [expr {max($t, $y)}]
+            stack23 $x $y
+        }
+    }
+}
+
+# source bars of a row to its ring metal1, between the gate tabs
+proc bars_to_ring {cells which side} {
+    foreach d $cells {
+        set bar [dict get $d $which]
+        set cy [dict get $d cy]
+        set ring [expr {$cy + $side * [dict get $d ry]}]
+        set step 6.0
+        foreach x [dict get $d tabx] {
+            set xs [expr {$x + $step / 2.0}]
+            if {$xs > [lindex $bar 2] - 0.3} { set xs [expr {$x - $step / 2.0}] }
+            if {$xs < [lindex $bar 0] + 0.3} { set xs [expr {min($x + 0.6, [lindex $bar 2] - 0.13)}] }
+            set ybar [expr {([lindex $bar 1] + [lindex $bar 3]) / 2.0}]
+            set end [expr {$ring + $side * 0.16}]
+            rect metal2 [expr {$xs - 0.13}] [expr {min($ybar, $end)}] [expr {$xs + 0.13}] [expr {max($ybar, $end)}]
+            rect metal1 [expr {$xs - 0.16}] [expr {$ring - 0.13}] [expr {$xs + 0.16}] [expr {$ring + 0.13}]
+            via via1 $xs $ring
+        }
+    }
+}
+
+# drain or source bar up to metal4 beside each gate tab
+proc bars_to_m4 {cells which} {
+    set points {}
+    foreach d $cells {
+        set bar [dict get $d $which]
+        set ybar [expr {([lindex $bar 1] + [lindex $bar 3]) / 2.0}]
+        foreach x [dict get $d tabx] {
+            set xs [expr {min(max($x + 1.5, [lindex $bar 0] + 0.3), [lindex $bar 2] - 0.3)}]
+            stack24 $xs $ybar
+            lappend points [list $xs $ybar]
+        }
+    }
+    return $points
+}
+
+# horizontal and vertical wires of a given width
+proc hwire {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
+proc vwire {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
+
+# mim column of n units, mirrored so that the bottom-plate strip is on the left
+# returns {x1 y1 x2 y2} of the top plates and the x of the bottom-plate strip
+proc mim {name cx cy w l n {mirror 1}} {
+    set height [expr {$n * ($l + 1.6) - 1.6}]
+    set y1 [expr {$cy - $height / 2.0}]
+    set y2 [expr {$cy + $height / 2.0}]
+    if {$mirror} {
+        place cap_mim_m3_1 $name $cx $cy mirror w $w l $l nx 1 ny $n
+        return [list [expr {$cx - $w / 2.0 + 0.9}] $y1 [expr {$cx + $w / 2.0 - 0.2}] $y2 [expr {$cx - $w / 2.0 - 0.75}]]
+    }
+    place cap_mim_m3_1 $name $cx $cy w $w l $l nx 1 ny $n
+    return [list [expr {$cx - $w / 2.0 + 0.2}] $y1 [expr {$cx + $w / 2.0 - 0.9}] $y2 [expr {$cx + $w / 2.0 + 0.75}]]
+}
+
+# generated res_high_po of width code wcode and length l, with via1 and metal2 on both end pads
+# returns the pad centres {x ytop ybottom}
+proc res {wcode name cx cy l args} {
+    place res_high_po_$wcode $name $cx $cy l $l viagt 100 viagb 100 {*}$args
+    set top [expr {$cy + $l / 2.0 + 1.0}]
+    set bottom [expr {$cy - $l / 2.0 - 1.0}]
+    foreach y [list $top $bottom] {
+        via1v $cx $y
+        rect metal2 [expr {$cx - 0.14}] [expr {$y - 0.19}] [expr {$cx + 0.14}] [expr {$y + 0.19}]
+    }
+    return [list $cx $top $bottom]
+}
+
+# rf rows, centred on xmid, outp half on top and outn half below
+proc rf_rows {xmid} {
+    global dev net
+    set y4 48.0
+    set y2 [expr {$y4 + 8.1}]
+    set y5 [expr {$y2 + 7.0}]
+    set y1 [expr {$y5 + 7.0}]
+    set y3 [expr {$y1 + 8.3}]
+
+    # cs load: plain and boosted slices interleaved, mirrored about the centre
+    set a {pfet_01v8 x 37.5 0.15 15 CMG}
+    set b {pfet_01v8 x 77.5 0.15 31 G4B}
+    set items {}
+    set k 0
+    foreach kind {a b a b b a b a} {
+        incr k
+        set item [set $kind]
+        lset item 1 m4$kind$k
+        lappend items $item
+    }
+    set m4 [row $xmid $y4 0 $items]
+    set ry4 [dict get [lindex $m4 0] ry]
+    foreach side {1 -1} {
+        tabs_to_line $m4 CMG [expr {$y4 + $side * ($ry4 + 1.0)}] $side
+        tabs_to_line $m4 G4B [expr {$y4 + $side * ($ry4 + 2.0)}] $side
+    }
+    bars_to_ring $m4 even -1
+    dict set net outn_low [bars_to_m4 $m4 odd]
+
+    # cs stage, drains facing the load below
+    set items {}
+    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m2_$k 75 0.15 30 G2] }
+    set m2 [row $xmid $y2 1 $items]
+    set ry2 [dict get [lindex $m2 0] ry]
+    foreach side {1 -1} { tabs_to_line $m2 G2 [expr {$y2 + $side * ($ry2 + 1.0)}] $side }
+    bars_to_ring $m2 even 1
+    dict set net outn_high [bars_to_m4 $m2 odd]
+
+    # cg sink
+    set items {}
+    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m5_$k 75 0.25 30 VB5] }
+    set m5 [row $xmid $y5 0 $items]
+    set ry5 [dict get [lindex $m5 0] ry]
+    foreach side {1 -1} { tabs_to_line $m5 VB5 [expr {$y5 + $side * ($ry5 + 1.0)}] $side }
+    dict set net rfin_low [bars_to_m4 $m5 odd]
+    dict set net sink [bars_to_m4 $m5 even]
+
+    # cg stage
+    set items {}
+    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m1_$k 90 0.18 36 VCG] }
+    set m1 [row $xmid $y1 0 $items]
+    set ry1 [dict get [lindex $m1 0] ry]
+    foreach side {1 -1} { tabs_to_line $m1 VCG [expr {$y1 + $side * ($ry1 + 1.0)}] $side }
+    dict set net rfin_high [bars_to_m4 $m1 even]
+    dict set net outp_low [bars_to_m4 $m1 odd]
+
+    # cg load, drains facing the cg stage below
+    set a {pfet_01v8 x 14.5 0.15 5 CMG}
+    set a2 {pfet_01v8 x 29 0.15 10 CMG}
+    set b {pfet_01v8 x 5.8 0.15 2 G3B}
+    set items {}
+    set k 0
+    foreach kind {a b a2 b a2 b a} {
+        incr k
+        set item [set $kind]
+        lset item 1 m3$kind$k
+        lappend items $item
+    }
+    set m3 [row $xmid $y3 1 $items]
+    set ry3 [dict get [lindex $m3 0] ry]
+    foreach side {1 -1} {
+        tabs_to_line $m3 CMG [expr {$y3 + $side * ($ry3 + 1.0)}] $side
+        tabs_to_line $m3 G3B [expr {$y3 + $side * ($ry3 + 2.0)}] $side
+    }
+    bars_to_ring $m3 even 1
+    dict set net outp_high [bars_to_m4 $m3 odd]
+
+    foreach r {m4 m2 m5 m1 m3} y [list $y4 $y2 $y5 $y1 $y3] {
+        set cells [set $r]
+        set first [lindex $cells 0]
+        set last [lindex $cells end]
+        dict set net row_$r [list [expr {[dict get $first cx] - [dict get $first rx]}] $y [expr {[dict get $last cx] + [dict get $last rx]}] [dict get $first ry]]
+    }
+}
+
+# lines, buses, rails, resistors and couplings around the rf rows
+proc rf_wires {} {
+    global dev net pins
+    lassign [dict get $net row_m4] x4a y4 x4b
+    lassign [dict get $net row_m2] x2a y2 x2b
+    lassign [dict get $net row_m5] x5a y5 x5b
+    lassign [dict get $net row_m1] x1a y1 x1b
+    lassign [dict get $net row_m3] x3a y3 x3b
+    set cmg_x 167.5
+    set vb5_x 170.75
+    set vcg_x 172.35
+    set vdd_x 62.6
+    set vss_x 61.0
+
+    # gate lines of the cs load
+    foreach y [list [expr {$y4 - 3.08}] [expr {$y4 + 3.08}]] {
+        hwire metal3 [expr {$x4a - 0.3}] [expr {$cmg_x + 0.25}] $y 0.5
+        stack23 $cmg_x $y
+    }
+    foreach y [list [expr {$y4 - 4.08}] [expr {$y4 + 4.08}]] { hwire metal3 61.5 [expr {$x4b + 0.3}] $y 0.5 }
+    vwire metal3 61.75 [expr {$y4 - 4.33}] [expr {$y4 + 4.33}] 0.5
+
+    # gate lines of the cs stage
+    foreach y [list [expr {$y2 - 3.035}] [expr {$y2 + 3.035}]] { hwire metal3 80.0 [expr {$x2b + 0.3}] $y 0.5 }
+    vwire metal3 80.25 [expr {$y2 - 3.285}] [expr {$y2 + 3.285}] 0.5
+
+    # sink and cg gate lines out to their columns
+    foreach y [list [expr {$y5 - 3.035}] [expr {$y5 + 3.035}]] {
+        hwire metal3 [expr {$x5a - 0.3}] [expr {$vb5_x + 0.25}] $y 0.5
+    }
+    vwire metal3 $vb5_x 0 [expr {$y5 + 3.285}] 0.5
+    foreach y [list [expr {$y1 - 3.035}] [expr {$y1 + 3.035}]] {
+        hwire metal3 [expr {$x1a - 0.3}] [expr {$vcg_x + 0.25}] $y 0.5
+    }
+    vwire metal3 $vcg_x 0 [expr {$y1 + 3.285}] 0.5
+
+    # gate lines of the cg load
+    foreach y [list [expr {$y3 - 3.28}] [expr {$y3 + 3.28}]] {
+        hwire metal3 [expr {$x3a - 0.3}] [expr {$cmg_x + 0.25}] $y 0.5
+        stack23 $cmg_x $y
+    }
+    foreach y [list [expr {$y3 - 4.28}] [expr {$y3 + 4.28}]] { hwire metal3 98.4 [expr {$x3b + 0.3}] $y 0.5 }
+
+    # rf buses on metal4
+    hwire metal4 9.0 [expr {$x1b - 0.2}] 66.6 1.2
+    foreach p [concat [dict get $net rfin_low] [dict get $net rfin_high]] {
+        lassign $p x y
+        vwire metal4 $x [expr {min($y, 66.6)}] [expr {max($y, 66.6)}] 0.5
+    }
+    hwire metal4 [expr {$x4a + 0.2}] 180.0 52.05 1.2
+    foreach p [concat [dict get $net outn_low] [dict get $net outn_high]] {
+        lassign $p x y
+        vwire metal4 $x [expr {min($y, 52.05)}] [expr {max($y, 52.05)}] 0.5
+    }
+    hwire metal4 [expr {$x1a + 0.2}] 180.0 74.25 1.2
+    foreach p [concat [dict get $net outp_low] [dict get $net outp_high]] {
+        lassign $p x y
+        vwire metal4 $x [expr {min($y, 74.25)}] [expr {max($y, 74.25)}] 0.5
+    }
+    hwire metal4 [expr {$x5a + 0.2}] 163.5 59.6 1.0
+    foreach p [dict get $net sink] {
+        lassign $p x y
+        vwire metal4 $x 59.6 $y 0.5
+    }
+
+    # supply rails and the ring lines that reach them
+    vwire metal2 $vdd_x 0 [expr {$y3 + 2.6}] 0.5
+    vwire metal2 $vss_x 0 [expr {$y1 + 2.4}] 0.5
+    foreach r {m4 m3} {
+        lassign [dict get $net row_$r] xa y xb ry
+        foreach side {1 -1} {
+            set yr [expr {$y + $side * $ry}]
+            hwire metal1 [expr {$vdd_x - 0.16}] $xa $yr 0.23
+            rect metal1 [expr {$vdd_x - 0.16}] [expr {$yr - 0.13}] [expr {$vdd_x + 0.16}] [expr {$yr + 0.13}]
+            via via1 $vdd_x $yr
+        }
+    }
+    foreach r {m2 m5 m1} {
+        lassign [dict get $net row_$r] xa y xb ry
+        foreach side {1 -1} {
+            set yr [expr {$y + $side * $ry}]
+            hwire metal1 [expr {$vss_x - 0.16}] $xa $yr 0.23
+            rect metal1 [expr {$vss_x - 0.16}] [expr {$yr - 0.13}] [expr {$vss_x + 0.16}] [expr {$yr + 0.13}]
+            via via1 $vss_x $yr
+        }
+    }
+
+    # cmg column on metal2, crossing the metal3 lines
+    vwire metal2 $cmg_x 0 [expr {$y3 + 20.9}] 0.5
+
+    # degeneration, two units beside the sink row
+    foreach name {rdeg1 rdeg2} x {156.0 163.6} {
+        lassign [res 5p73 $name $x $y5 8.98] rx top bottom
+        set ring [expr {$y5 - 8.98 / 2.0 - 2.645}]
+        stack24 $x $top
+        vwire metal4 $x 59.6 $top 0.5
+        vwire metal2 $x [expr {$ring - 0.16}] $bottom 0.28
+        rect metal1 [expr {$x - 0.16}] [expr {$ring - 0.13}] [expr {$x + 0.16}] [expr {$ring + 0.13}]
+        via via1 $x $ring
+    }
+    hwire metal4 156.0 163.6 59.6 1.0
+    set ring [expr {$y5 - 8.98 / 2.0 - 2.645}]
+    hwire metal1 [expr {$x2b - 0.3}] 153.0 [expr {$y2 + 2.035}] 0.23
+    vwire metal1 152.9 [expr {$ring - 0.1}] [expr {$y2 + 2.15}] 0.23
+
+    # boosted gate feed of the cs load, below its row
+    lassign [res 1p41 rg4 67.5 33.0 11.8 n_guard 1] rx top bottom
+    stack23 $rx $top
+    vwire metal3 $rx $top [expr {$y4 - 4.08}] 0.5
+    stack23 $rx $bottom
+    hwire metal3 $rx [expr {$cmg_x + 0.25}] $bottom 0.5
+    stack23 $cmg_x $bottom
+    set ring [expr {33.0 + 11.8 / 2.0 + 2.655}]
+    vwire metal1 68.6 [expr {$ring - 0.115}] [expr {$y4 - 2.08}] 0.23
+
+    # boosted gate feed of the cg load, above its row
+    set yr 92.2
+    lassign [res 1p41 rg3 126.0 $yr 11.8 n_guard 1] rx top bottom
+    stack23 $rx $bottom
+    vwire metal3 $rx [expr {$y3 + 4.28}] $bottom 0.5
+    stack23 $rx $top
+    hwire metal3 $rx [expr {$cmg_x + 0.25}] $top 0.5
+    stack23 $cmg_x $top
+    set ring [expr {$yr - 11.8 / 2.0 - 2.655}]
+    vwire metal1 127.1 [expr {$y3 + 2.28}] [expr {$ring + 0.115}] 0.23
+
+    # cs gate feed and coupling
+    lassign [res 1p41 rcs 45.0 30.2 42.2] rx top bottom
+    stack23 $rx $top
+    vwire metal3 $rx $top $y2 0.5
+    hwire metal3 33.0 80.5 $y2 0.5
+    vwire metal2 $rx 0 $bottom 0.28
+    dict set pins VB2 [list metal2 [expr {$rx - 0.14}] 0 [expr {$rx + 0.14}] 1.0]
+    set ccs [mim ccs 20.0 66.6 30 27.78 3]
+    rect metal3 33.0 [expr {$y2 - 0.25}] 35.75 [expr {$y2 + 0.25}]
+
+    # boosted coupling of the cs load and the inverter input coupling, above it
+    set cb4 [mim cb4 20.0 131.0 30 16.5 2]
+    set cin [mim cin 20.0 168.5 30 16.5 2]
+    vwire metal4 15.0 66.6 180.0 1.2
+    set ycb4 [expr {131.0 - 5.0}]
+    hwire metal3 34.0 38.2 $ycb4 0.5
+    stack23 38.0 $ycb4
+    vwire metal2 38.0 [expr {$y4 - 4.08}] $ycb4 0.28
+    stack23 38.0 [expr {$y4 - 4.08}]
+    hwire metal3 38.0 61.75 [expr {$y4 - 4.08}] 0.5
+
+    # boosted coupling of the cg load, its bottom plate on the g3b join
+    set cb3 [mim cb3 80.0 106.0 30 16.5 2]
+    vwire metal3 98.65 [expr {$y3 - 4.53}] 100.25 0.5
+    hwire metal3 95.5 98.9 100.0 0.5
+    dict set net cb3 $cb3
+
+    # outer rf pins
+    dict set pins RFIN [list metal4 9.5 66.1 11.5 67.1]
+    dict set pins VCG [list metal3 [expr {$vcg_x - 0.25}] 0 [expr {$vcg_x + 0.25}] 1.0]
+    dict set pins VB5 [list metal3 [expr {$vb5_x - 0.25}] 0 [expr {$vb5_x + 0.25}] 1.0]
+    dict set pins CMG [list metal2 [expr {$cmg_x - 0.25}] 0 [expr {$cmg_x + 0.25}] 1.0]
+    dict set pins VDD [list metal2 [expr {$vdd_x - 0.25}] 0 [expr {$vdd_x + 0.25}] 1.0]
+    dict set pins VSS [list metal2 [expr {$vss_x - 0.25}] 0 [expr {$vss_x + 0.25}] 1.0]
+    dict set pins OUTP [list metal4 178.0 73.65 180.0 74.85]
+    dict set pins OUTN [list metal4 178.0 51.45 180.0 52.65]
+    dict set pins SINK [list metal4 158.0 59.1 160.0 60.1]
+    dict set net cin $cin
+    dict set net cb3_y 110.0
+}
+
+# feedforward inverter above the cg load, with its feed, bypass and feedback resistor
+proc inverter {} {
+    global dev net pins
+    set xmid 116.0
+    set yn 106.0
+    set yp 114.2
+    set yc 125.0
+
+    # lvt pair and diode load
+    set nrow [row $xmid $yn 0 [list {nfet_01v8_lvt xmn 60 0.15 24 INVG} {nfet_01v8_lvt xmd 13 0.15 5 INVO}]]
+    set ryn [dict get [lindex $nrow 0] ry]
+    foreach side {1 -1} {
+        tabs_to_line $nrow INVG [expr {$yn + $side * ($ryn + 1.0)}] $side
+        tabs_to_line $nrow INVO [expr {$yn + $side * ($ryn + 2.0)}] $side
+    }
+    bars_to_ring $nrow even -1
+    set invo_low [bars_to_m4 $nrow odd]
+    set xmn [lindex $nrow 0]
+    set xmd [lindex $nrow 1]
+    set nleft [expr {[dict get $xmn cx] - [dict get $xmn rx]}]
+    set nright [expr {[dict get $xmd cx] + [dict get $xmd rx]}]
+    foreach side {1 -1} {
+        hwire metal3 101.5 [expr {$nright + 0.3}] [expr {$yn + $side * ($ryn + 1.0)}] 0.5
+        hwire metal3 [expr {[dict get $xmd cx] - [dict get $xmd rx] - 0.3}] [expr {$nright + 1.45}] [expr {$yn + $side * ($ryn + 2.0)}] 0.5
+    }
+    vwire metal3 [expr {$nright + 1.2}] [expr {$yn - $ryn - 2.25}] [expr {$yn + $ryn + 2.25}] 0.5
+    stack34 [dict get $xmd cx] [expr {$yn + $ryn + 2.0}]
+
+    # lvt pfet, its well on its own source
+    set prow [row $xmid $yp 1 [list {pfet_01v8_lvt xmp 45 0.35 18 INVG}]]
+    set ryp [dict get [lindex $prow 0] ry]
+    set xmp [lindex $prow 0]
+    foreach side {1 -1} {
+        set y [expr {$yp + $side * ($ryp + 1.0)}]
+        tabs_to_line $prow INVG $y $side
+        hwire metal3 101.75 [expr {[dict get $xmp cx] + [dict get $xmp rx] + 0.3}] $y 0.5
+    }
+    bars_to_ring $prow even 1
+    set invo_high [bars_to_m4 $prow odd]
+    set feed_low [bars_to_m4 $prow even]
+
+    # current feed
+    set crow [row $xmid $yc 1 [list {pfet_01v8 xmcs 80 0.5 8 VPB}]]
+    set ryc [dict get [lindex $crow 0] ry]
+    set xmcs [lindex $crow 0]
+    set cright [expr {[dict get $xmcs cx] + [dict get $xmcs rx]}]
+    foreach side {1 -1} {
+        set y [expr {$yc + $side * ($ryc + 1.0)}]
+        tabs_to_line $crow VPB $y $side
+        hwire metal3 [expr {[dict get $xmcs cx] - [dict get $xmcs rx] - 0.3}] [expr {$cright + 1.45}] $y 0.5
+    }
+    vwire metal3 [expr {$cright + 1.2}] [expr {$yc - $ryc - 1.25}] 192.0 0.5
+    dict set pins VPB [list metal3 [expr {$cright + 0.95}] 191.0 [expr {$cright + 1.45}] 192.0]
+    bars_to_ring $crow even 1
+    set feed_high [bars_to_m4 $crow odd]
+
+    # invo: drains, diode gate, boost coupling and feedback resistor on one metal4 bus
+    set yo 110.0
+    hwire metal4 82.0 [expr {$nright + 0.2}] $yo 1.0
+    foreach p [concat $invo_low $invo_high] {
+        lassign $p x y
+        vwire metal4 $x [expr {min($y, $yo)}] [expr {max($y, $yo)}] 0.5
+    }
+
+    # feed: pfet source, feed drain and the bypass
+    set yf [expr {($yp + $yc) / 2.0 - 0.9}]
+    set cfeed [mim cfeed 150.0 150.0 30 27.78 3 0]
+    lassign $cfeed fx1 fy1 fx2 fy2
+    hwire metal4 [expr {[dict get $xmp cx] - 5.0}] [expr {$fx1 + 4.0}] $yf 1.0
+    foreach p [concat $feed_low $feed_high] {
+        lassign $p x y
+        vwire metal4 $x [expr {min($y, $yf)}] [expr {max($y, $yf)}] 0.5
+    }
+    vwire metal4 [expr {$fx1 + 3.5}] $yf [expr {$fy1 + 2.0}] 1.0
+
+    # feedback resistor to the invf pin
+    lassign [res 0p69 xrf 104.5 160.0 41.4] rx top bottom
+    stack24 $rx $bottom
+    vwire metal4 $rx $yo $bottom 0.5
+    dict set pins INVF [list metal2 [expr {$rx - 0.14}] $top [expr {$rx + 0.14}] [expr {$top + 0.5}]]
+
+    # invg: from the input coupling to both gates
+    lassign [dict get $net cin] cx1 cy1 cx2 cy2
+    set yg 160.0
+    hwire metal3 35.5 102.0 $yg 0.5
+    vwire metal3 101.75 [expr {$yn - $ryn - 1.25}] $yg 0.5
+    dict set pins INVG [list metal3 60.0 [expr {$yg - 0.25}] 61.0 [expr {$yg + 0.25}]]
+
+    # supplies: nfet ring to vss, feed ring to vdd, bypass bottom plate to vss
+    foreach side {1 -1} {
+        set y [expr {$yn + $side * $ryn}]
+        hwire metal1 60.84 $nleft $y 0.23
+        rect metal1 60.84 [expr {$y - 0.13}] 61.16 [expr {$y + 0.13}]
+        via via1 61.0 $y
+        set y [expr {$yc + $side * $ryc}]
+        hwire metal1 62.44 [expr {[dict get $xmcs cx] - [dict get $xmcs rx]}] $y 0.23
+        rect metal1 62.44 [expr {$y - 0.13}] 62.76 [expr {$y + 0.13}]
+        via via1 62.6 $y
+    }
+    vwire metal2 61.0 70.0 [expr {$yn + $ryn + 0.3}] 0.5
+    vwire metal2 62.6 80.0 [expr {$yc + $ryc + 0.3}] 0.5
+    set xb 142.0
+    vwire metal3 $xb [expr {$yn - $ryn - 0.25}] [expr {$fy1 - 0.2}] 0.5
+    stack23 $xb [expr {$yn - $ryn}]
+    hwire metal1 [expr {$nright - 0.1}] [expr {$xb + 0.16}] [expr {$yn - $ryn}] 0.23
+    rect metal1 [expr {$xb - 0.16}] [expr {$yn - $ryn - 0.13}] [expr {$xb + 0.16}] [expr {$yn - $ryn + 0.13}]
+    via via1 $xb [expr {$yn - $ryn}]
+    dict set net invo [list metal4 90.0 [expr {$yo - 0.5}] 92.0 [expr {$yo + 0.5}]]
+}
+
+# local helpers, in um from the region's lower-left corner
+proc cm_abs {x y} {
+    global cm_origin
+    return [list [expr {[lindex $cm_origin 0] + $x}] [expr {[lindex $cm_origin 1] + $y}]]
+}
+
+proc cm_rect {layer x1 y1 x2 y2} {
+    rect $layer {*}[cm_abs $x1 $y1] {*}[cm_abs $x2 $y2]
+}
+
+proc cm_via {layer x y} { via $layer {*}[cm_abs $x $y] }
+proc cm_via1v {x y} { via1v {*}[cm_abs $x $y] }
+proc cm_stack24 {x y} { stack24 {*}[cm_abs $x $y] }
+proc cm_stack34 {x y} { stack34 {*}[cm_abs $x $y] }
+
+# metal1 to metal4 at one point
+proc cm_stack14 {x y} {
+    cm_via1v $x $y
+    cm_stack24 $x $y
+}
+
+proc cm_mos {gen name cx cy w l nf {flip 0}} {
+    mos $gen $name {*}[cm_abs $cx $cy] $w $l $nf $flip
+}
+
+proc cm_place {gen name x y args} {
+    place $gen $name {*}[cm_abs $x $y] {*}$args
+}
+
+# metal4 from the net's channel track to x at height y
+proc cm_line {net x y} {
+    global cm_tracks cm_spans
+    set tx [dict get $cm_tracks $net]
+    cm_rect metal4 [expr {min($tx, $x) - 0.25}] [expr {$y - 0.25}] [expr {max($tx, $x) + 0.25}] [expr {$y + 0.25}]
+    cm_stack34 $tx $y
+    if {[dict exists $cm_spans $net]} {
+        lassign [dict get $cm_spans $net] low high
+        dict set cm_spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set cm_spans $net [list $y $y]
+    }
+}
+
+# stacks on a device's metal2 and their line to the channel
+proc cm_tap {net y args} {
+    set far 0
+    foreach x $args {
+        cm_stack24 $x $y
+        set far [expr {max($far, $x)}]
+    }
+    cm_line $net $far $y
+}
+
+# gate tab carried out of the ring on metal2 to a stack at height y
+proc cm_gate {x tab y} {
+    cm_rect metal2 [expr {$x - 0.14}] [expr {min($tab, $y) - 0.16}] [expr {$x + 0.14}] [expr {max($tab, $y) + 0.16}]
+    cm_stack24 $x $y
+}
+
+# mim array. The kit brings both plates out on metal4 at the top and bottom edges, so the
+# top plates go by fingers to a bar clear of those ends and the bottom plates by a metal3 sheet
+# with via3 at height ybot below the array
+proc cm_mim {name cx cy w l nx ny ybot ybar xbar} {
+    cm_place cap_mim_m3_1 $name $cx $cy w $w l $l nx $nx ny $ny
+    set pitch [expr {$w + 3.06}]
+    set hx [expr {($nx * $pitch - 1.2) / 2.0}]
+    set hy [expr {$ny * ($l + 1.6) / 2.0}]
+    set left [expr {$cx - $hx}]
+    set right [expr {$cx + $hx}]
+    cm_rect metal3 $left [expr {$ybot - 0.3}] $right [expr {$cy + $hy - 0.6}]
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.5} {set x [expr {$x + 4.0}]} {
+        cm_via via3 $x $ybot
+    }
+    set last 0
+    for {set k 0} {$k < $nx} {incr k} {
+        set x [expr {$left + $w / 2.0 - 0.06 + $k * $pitch}]
+        cm_rect metal4 $x [expr {$cy + $hy - 0.1}] [expr {$x + 0.52}] [expr {$ybar + 0.3}]
+        set last [expr {$x + 0.52}]
+    }
+    if {$xbar ne ""} {
+        cm_rect metal4 $xbar $ybar $last [expr {$ybar + 0.6}]
+    }
+    return [list $left [expr {$cy - $hy}] $right [expr {$cy + $hy}]]
+}
+
+proc cm_block {x0 y0} {
+    global cm_origin cm_tracks cm_spans
+    set cm_origin [list $x0 $y0]
+    set cm_spans {}
+
+    # channel tracks on metal3
+    set cm_tracks {}
+    set k 0
+    foreach net {VSS VDD IREF TAIL VREP OUTN OUTP CMO DIODE CLAMP FC VTAIL MID ENA FCB} {
+        dict set cm_tracks $net [expr {2.0 + $k}]
+        incr k
+    }
+
+    # nfet row: clamp, preset switch, tail, then the input pair as A B B A between dummies
+    set yn 13.5
+    set ry 5.785
+    cm_mos nfet_01v8_lvt cm_mclamp 22.05 $yn 20 0.15 2
+    cm_mos nfet_01v8 cm_mfcn 25.13 $yn 40 0.15 4
+    cm_mos nfet_01v8 cm_mtail 29.02 $yn 20 1 2 1
+    # every neighbour keeps 0.5 um between ring centre lines, same gate or not, because
+    # abutted rings bring the corner contacts of the two cells too close (mcon.2, met1.2)
+    set dummies {32.345 50.815}
+    set halfa {35.565 47.595}
+    set halfb {39.575 43.585}
+    foreach x $dummies side {left right} {
+        cm_mos nfet_01v8_lvt cm_min_dummy_$side $x $yn 10 0.5 1
+    }
+    foreach x $halfa side {left right} {
+        cm_mos nfet_01v8_lvt cm_min1_$side $x $yn 30 0.5 3
+    }
+    foreach x $halfb side {left right} {
+        cm_mos nfet_01v8_lvt cm_min2_$side $x $yn 30 0.5 3
+    }
+
+    # ground rail on the top ring sides
+    set rail [expr {$yn + $ry + 0.145}]
+    cm_rect metal1 20.0 [expr {$yn + $ry - 0.115}] 52.1 [expr {$yn + $ry + 0.4}]
+    cm_stack14 20.4 $rail
+    cm_line VSS 20.4 $rail
+
+    # dummies: gate, drain and source on the rail
+    foreach x $dummies {
+        cm_rect metal2 [expr {$x - 0.3}] [expr {$yn - 0.2}] [expr {$x + 0.3}] [expr {$yn + 0.2}]
+        cm_rect metal2 [expr {$x - 0.13}] [expr {$yn - 5.4}] [expr {$x + 0.13}] [expr {$yn - 4.9}]
+        cm_rect metal2 [expr {$x - 0.13}] [expr {$yn + 4.9}] [expr {$x + 0.13}] [expr {$rail + 0.16}]
+        cm_via1v $x $rail
+    }
+
+    # tail source up to the rail
+    cm_rect metal2 27.88 [expr {$yn + 4.9}] 28.16 [expr {$rail + 0.16}]
+    cm_via1v 28.02 $rail
+
+    # nfet drains and sources
+    cm_tap OUTP [expr {$yn + 0.6}] 22.05
+    cm_tap CMO [expr {$yn + 1.5}] 25.13 {*}$halfb
+    cm_tap DIODE [expr {$yn + 2.4}] {*}$halfa
+    cm_tap OUTN [expr {$yn - 0.6}] 22.05
+    cm_tap VREP [expr {$yn - 1.5}] 25.13
+    cm_tap TAIL [expr {$yn - 2.4}] 29.02 {*}$halfa {*}$halfb
+
+    # nfet gates, the second half of the pair from below
+    set tab [expr {$yn + 5.32}]
+    foreach net {CLAMP FC VTAIL} x {22.05 25.13 29.02} y {20.5 21.4 22.3} {
+        cm_gate $x $tab $y
+        cm_line $net $x $y
+    }
+    foreach x $halfa { cm_gate $x $tab 23.2 }
+    cm_line MID [lindex $halfa end] 23.2
+    foreach x $halfb { cm_gate $x [expr {$yn - 5.32}] 6.5 }
+    cm_line IREF [lindex $halfb end] 6.5
+
+    # pfet row in one well: power-down switch, preset switch, replica, mirror pair
+    set yp 30.5
+    cm_mos pfet_01v8 cm_moff 21.79 $yp 2 0.15 1
+    cm_mos pfet_01v8 cm_mfcp 24.61 $yp 40 0.15 4
+    cm_mos pfet_01v8 cm_mrep 28.17 $yp 40 0.15 4
+    cm_mos pfet_01v8 cm_mp1 30.99 $yp 4 0.15 1
+    cm_mos pfet_01v8 cm_mp2 33.07 $yp 4 0.15 1
+    cm_rect nwell 20.735 [expr {$yp - 6.095}] 34.125 [expr {$yp + 6.095}]
+
+    # supply rail on the lower ring sides, small rings joined to it
+    set bottom [expr {$yp - 5.83}]
+    cm_rect metal1 20.0 [expr {$bottom - 0.4}] 34.1 [expr {$bottom + 0.115}]
+    set vrail [expr {$bottom - 0.14}]
+    cm_stack14 20.4 $vrail
+    cm_line VDD 20.4 $vrail
+    foreach x {21.79 30.99 33.07} half {1.83 2.83 2.83} {
+        cm_rect metal1 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$yp - $half + 0.05}]
+    }
+
+    # replica and mirror diode: gate tab down to the drain bar, mirror gates joined
+    cm_rect metal2 28.04 [expr {$yp + 4.9}] 28.30 [expr {$yp + 5.75}]
+    cm_rect metal2 30.86 [expr {$yp + 1.9}] 31.12 [expr {$yp + 2.75}]
+    cm_rect metal2 30.86 [expr {$yp + 2.205}] 33.2 [expr {$yp + 2.525}]
+
+    # pfet drains, sources and gates
+    cm_tap CMO [expr {$yp + 0.6}] 21.79 24.61 33.07
+    cm_tap DIODE [expr {$yp + 1.5}] 30.99
+    cm_tap VREP [expr {$yp + 2.4}] 28.17
+    cm_tap VDD [expr {$yp - 0.6}] 21.79 28.17 30.99 33.07
+    cm_tap VREP [expr {$yp - 1.5}] 24.61
+    cm_gate 21.79 [expr {$yp + 1.365}] 37.1
+    cm_line ENA 21.79 37.1
+    cm_gate 24.61 [expr {$yp + 5.365}] 38.0
+    cm_line FCB 24.61 38.0
+
+    # sense resistors: dummy, rs2a, rs1, rs2b, dummy
+    set yr 44.6
+    cm_place res_high_po_5p73 cm_rsense 37.1 $yr l 5.77 nx 5 viagt 100 viagb 100
+    set units {24.68 30.89 37.1 43.31 49.52}
+    foreach x [list [lindex $units 0] [lindex $units 4]] {
+        cm_rect metal1 [expr {$x - 1.0}] [expr {$yr + 4.8}] [expr {$x + 1.0}] [expr {$yr + 5.5}]
+        cm_rect metal1 [expr {$x - 1.0}] [expr {$yr - 5.5}] [expr {$x + 1.0}] [expr {$yr - 4.8}]
+    }
+    foreach x [lrange $units 1 3] { cm_stack14 $x 48.0 }
+    cm_line MID [lindex $units 3] 48.0
+    cm_stack14 [lindex $units 0] 49.0
+    cm_line VSS [lindex $units 0] 49.0
+    cm_stack14 [lindex $units 2] 41.2
+    cm_line OUTP [lindex $units 2] 41.2
+    foreach x [list [lindex $units 1] [lindex $units 3]] { cm_stack14 $x 40.3 }
+    cm_line OUTN [lindex $units 3] 40.3
+
+    # reference resistor, bottom end on the ground line of the caps
+    set xref 55.5
+    cm_place res_high_po_0p69 cm_rref $xref 46.4 l 83.8 viagt 100 viagb 100
+    cm_rect metal1 [expr {$xref - 0.29}] 1.8 [expr {$xref + 0.29}] 2.5
+    cm_stack14 $xref 3.5
+    cm_stack14 $xref 89.3
+    cm_line IREF $xref 89.3
+
+    # reference filter cap under the reference line
+    cm_mim cm_cref 36.93 70.6 30 16.5 1 2 51.3 89.05 ""
+    cm_line VSS 52.0 51.3
+
+    # bypass and dominant-pole caps, away from the transistors
+    set yc 58.5
+    cm_mim cm_cmid 85.71 $yc 24.75 24.75 2 4 3.5 111.55 [dict get $cm_tracks MID]
+    cm_mim cm_cc 170.44 $yc 25 25 4 4 4.65 112.65 [dict get $cm_tracks CMO]
+    cm_line VSS 112.5 3.5
+    cm_line VDD 225.5 4.65
+    cm_line MID 99.0 111.85
+    cm_line CMO 211.8 112.95
+
+    # pin stubs on the left edge
+    set pins {}
+    set heights [list 12.9 11.1 12.0 15.0 6.5 $rail 20.5 21.4 22.3 23.2 $vrail 37.1 38.0 95.0]
+    foreach net {OUTN TAIL VREP CMO IREF VSS CLAMP FC VTAIL MID VDD ENA FCB OUTP} y $heights {
+        cm_rect metal3 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}]
+        cm_stack34 0.5 $y
+        cm_line $net 0.5 $y
+        dict set pins $net [list metal3 {*}[cm_abs 0 [expr {$y - 0.25}]] {*}[cm_abs 1.0 [expr {$y + 0.25}]]]
+    }
+
+    # channel tracks over the span of their lines
+    dict for {net span} $cm_spans {
+        set x [dict get $cm_tracks $net]
+        cm_rect metal3 [expr {$x - 0.25}] [expr {[lindex $span 0] - 0.25}] [expr {$x + 0.25}] [expr {[lindex $span 1] + 0.25}]
+    }
+    return $pins
+}
+
+# connections between the rf part and the common-mode region, bottom-edge pins
+proc join_regions {x0 y0 cm} {
+    global pins
+    lassign [lrange [dict get $cm OUTN] 1 end] sx1 sy1 sx2 sy2
+    set y [expr {($sy1 + $sy2) / 2.0}]
+    hwire metal4 179.0 [expr {$x0 + 0.75}] $y 0.5
+    vwire metal4 179.25 $y 52.05 0.5
+    lassign [lrange [dict get $cm OUTP] 1 end] sx1 sy1 sx2 sy2
+    set y [expr {($sy1 + $sy2) / 2.0}]
+    set xj [expr {$x0 - 11.5}]
+    hwire metal4 179.0 [expr {$xj + 0.5}] 74.25 1.2
+    vwire metal4 $xj 74.25 $y 1.0
+    hwire metal4 [expr {$xj - 0.5}] [expr {$x0 + 0.75}] $y 0.5
+
+    # one column a net down to the bottom edge, the highest stub leftmost
+    set column [expr {$x0 - 10.5}]
+    foreach name {FCB ENA VDD VTAIL FC CLAMP VSS CMO VREP IREF} {
+        lassign [lrange [dict get $cm $name] 1 end] sx1 sy1 sx2 sy2
+        set y [expr {($sy1 + $sy2) / 2.0}]
+        hwire metal3 [expr {$column - 0.25}] $x0 $y 0.5
+        vwire metal3 $column 0 [expr {$y + 0.25}] 0.5
+        if {$name ni {VDD VSS}} { dict set pins $name [list metal3 [expr {$column - 0.25}] 0 [expr {$column + 0.25}] 1.0] }
+        dict set pins column_$name $column
+        set column [expr {$column + 1.0}]
+    }
+
+    # supply buses along the bottom
+    set vss [dict get $pins column_VSS]
+    set vdd [dict get $pins column_VDD]
+    hwire metal4 60.75 [expr {$vss + 0.25}] 3.0 1.0
+    stack24 61.0 3.0
+    stack34 $vss 3.0
+    hwire metal4 62.35 [expr {$vdd + 0.25}] 6.0 1.0
+    stack24 62.6 6.0
+    stack34 $vdd 6.0
+    dict unset pins column_VSS
+    foreach name {FCB ENA VDD VTAIL FC CLAMP CMO VREP IREF} { dict unset pins column_$name }
+}
+
+# plain label on a patch of metal, for nets that benches probe
+proc probe_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+load core
+snap internal
+set dev {}
+set net {}
+set pins {}
+rf_rows 114.0
+rf_wires
+inverter
+set x0 186.0
+set y0 39.25
+set cm [cm_block $x0 $y0]
+join_regions $x0 $y0 $cm
+
+foreach name {SINK} { probe_label $name {*}[dict get $pins $name]; dict unset pins $name }
+probe_label INVO {*}[dict get $net invo]
+probe_label MID {*}[lrange [dict get $cm MID] 0 end]
+probe_label TAIL {*}[lrange [dict get $cm TAIL] 0 end]
+dict set pins OUTP [list metal4 176.0 73.65 178.0 74.85]
+dict set pins OUTN [list metal4 176.0 51.45 178.0 52.65]
+dict for {name p} $pins { pin $name {*}$p }
+
+select top cell
+writeall force
+gds write core.gds
+puts "core drawn: [box values]"
+quit -noprompt
