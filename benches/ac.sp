@@ -1,6 +1,7 @@
 cusp ac: gain, input match and inverter gain
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/lna.spice
+.include $ROOT/circuits/bias.spice
 .include $ROOT/benches/fixture.spice
 
 vdd VDD 0 {vdd}

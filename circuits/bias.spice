@@ -27,7 +27,7 @@ xswrepp nsink FCB nrep VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xclamprep nrep FCB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the replica off outside charge
 
 * common-gate replica
-xncg cgreplica cgreplica cgsource VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 nf=7 ad=2.89 as=2.89 pd=23.5 ps=23.5 $ m1 / 20.6 in its own 2.5 um fingers
+xncg cgreplica cgreplica cgsource VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.25 nf=7 ad=2.89 as=2.89 pd=23.5 ps=23.5 $ m1 / 20.6 in its own 2.5 um fingers
 xrcg cgsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.2 $ 10.7 kohm, puts vx near 0.53 V at typical
 xrcgfilter cgreplica VCG VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm
 xccg VCG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF, also the rf ground of the m1 gate
@@ -53,7 +53,7 @@ xntail VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 p
 * each boost branch is a 5x copy of its replica and joins it only while fc is high, so the
 * filter cap charges at six times the current towards the same final voltage
 xpboostcg cgreplica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=32.5 as=32.5 pd=240 ps=240 $ 5 x 11 units
-xnboostcg cgreplica cgboost cgboostsource VSS sky130_fd_pr__nfet_01v8 w=87.5 l=0.18 nf=35 ad=14.4 as=14.4 pd=117 ps=117 $ five m1 replicas
+xnboostcg cgreplica cgboost cgboostsource VSS sky130_fd_pr__nfet_01v8 w=87.5 l=0.25 nf=35 ad=14.4 as=14.4 pd=117 ps=117 $ five m1 replicas
 xrboostcg cgboostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.2 m=5 $ five copies of the source resistor
 xpboostb5 b5replica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=32.5 as=32.5 pd=240 ps=240 $ 5 x 11 units
 xnboostb5 b5replica b5boost b5boostsource VSS sky130_fd_pr__nfet_01v8 w=75 l=0.25 nf=30 ad=12.4 as=12.4 pd=101 ps=101 $ five m5 replicas

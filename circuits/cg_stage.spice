@@ -2,9 +2,10 @@
 
 .subckt cg_stage RFIN OUTP VCG VB5 SINK VSS
 * m1 sets the 50 ohm match: gm1 + gmb1 near 22 mS at 1.0 mA
-* l=0.18 because at l=0.15 its ro of 400 ohm let the boosted output cancel a third of the match conductance
+* long channel, because the boosted output returns (gain - 1) times gds1 from the match
+* conductance, and in 2.5 um fingers gds1 at l=0.18 was 1.26 mS
 * 2.5 um fingers keep the gate resistance times gm near 0.01
-xm1 OUTP VCG RFIN VSS sky130_fd_pr__nfet_01v8 w=360 l=0.18 nf=144 ad=59.4 as=60.13 pd=407.5 ps=413.1
+xm1 OUTP VCG RFIN VSS sky130_fd_pr__nfet_01v8 w=360 l=0.25 nf=144 ad=52.2 as=53.03 pd=401.8 ps=407.4
 
 * m5 sink, l=0.25 and wide for a 0.1 V vdsat under the 0.29 V drop of its degeneration
 xm5 RFIN VB5 SINK VSS sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2

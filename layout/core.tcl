@@ -303,8 +303,9 @@ proc rf_rows {xmid} {
 
     # cg stage
     set items {}
-    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m1_$k 90 0.18 36 VCG] }
-    set m1 [row $xmid $y1 0 $items]
+    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m1_$k 90 0.25 36 VCG] }
+    # shifted left to clear the degeneration resistors
+    set m1 [row [expr {$xmid - 4.0}] $y1 0 $items]
     set ry1 [dict get [lindex $m1 0] ry]
     foreach side {1 -1} { tabs_to_line $m1 VCG [expr {$y1 + $side * ($ry1 + 1.0)}] $side }
     dict set net rfin_high [bars_to_m4 $m1 even]
@@ -382,27 +383,30 @@ proc rf_wires {} {
     }
     foreach y [list [expr {$y3 - 4.28}] [expr {$y3 + 4.28}]] { hwire metal3 98.4 [expr {$x3b + 0.3}] $y 0.5 }
 
-    # rf buses on metal4
-    hwire metal4 9.0 [expr {$x1b - 0.2}] 66.6 1.2
-    foreach p [concat [dict get $net rfin_low] [dict get $net rfin_high]] {
+    # rf buses on metal4, each over a bar of its own net so that it crosses gate lines only where
+    # a strap must, because a bus laid over the lines between rows added 37 fF of miller
+    # capacitance to the boosted gates and 44 fF from rfin to the bias gates
+    set yin [expr {$y5 + 0.65}]
+    hwire metal4 9.0 [expr {$x5b - 0.2}] $yin 0.6
+    foreach p [dict get $net rfin_high] {
         lassign $p x y
-        vwire metal4 $x [expr {min($y, 66.6)}] [expr {max($y, 66.6)}] 0.5
+        vwire metal4 $x $yin $y 0.5
     }
-    hwire metal4 [expr {$x4a + 0.2}] 180.0 52.05 1.2
-    foreach p [concat [dict get $net outn_low] [dict get $net outn_high]] {
+    set yon [expr {$y4 + 0.65}]
+    hwire metal4 [expr {$x4a + 0.2}] 179.5 $yon 0.6
+    foreach p [dict get $net outn_high] {
         lassign $p x y
-        vwire metal4 $x [expr {min($y, 52.05)}] [expr {max($y, 52.05)}] 0.5
+        vwire metal4 $x $yon $y 0.5
     }
-    hwire metal4 [expr {$x1a + 0.2}] 180.0 74.25 1.2
-    foreach p [concat [dict get $net outp_low] [dict get $net outp_high]] {
+    set yop [expr {$y1 + 0.65}]
+    hwire metal4 [expr {$x1a + 0.2}] 175.0 $yop 0.6
+    foreach p [dict get $net outp_high] {
         lassign $p x y
-        vwire metal4 $x [expr {min($y, 74.25)}] [expr {max($y, 74.25)}] 0.5
+        vwire metal4 $x $yop $y 0.5
     }
-    hwire metal4 [expr {$x5a + 0.2}] 163.5 59.6 1.0
-    foreach p [dict get $net sink] {
-        lassign $p x y
-        vwire metal4 $x 59.6 $y 0.5
-    }
+    set ysink [expr {$y5 - 0.65}]
+    hwire metal4 [expr {$x5a + 0.2}] 163.85 $ysink 0.6
+    dict set net buses [list $yin $yon $yop $ysink]
 
     # supply rails and the ring lines that reach them
     vwire metal2 $vdd_x 0 [expr {$y3 + 2.6}] 0.5
@@ -434,12 +438,11 @@ proc rf_wires {} {
         lassign [res 5p73 $name $x $y5 8.98] rx top bottom
         set ring [expr {$y5 - 8.98 / 2.0 - 2.645}]
         stack24 $x $top
-        vwire metal4 $x 59.6 $top 0.5
+        vwire metal4 $x $ysink $top 0.5
         vwire metal2 $x [expr {$ring - 0.16}] $bottom 0.28
         rect metal1 [expr {$x - 0.16}] [expr {$ring - 0.13}] [expr {$x + 0.16}] [expr {$ring + 0.13}]
         via via1 $x $ring
     }
-    hwire metal4 156.0 163.6 59.6 1.0
     set ring [expr {$y5 - 8.98 / 2.0 - 2.645}]
     hwire metal1 [expr {$x2b - 0.3}] 153.0 [expr {$y2 + 2.035}] 0.23
     vwire metal1 152.9 [expr {$ring - 0.1}] [expr {$y2 + 2.15}] 0.23
@@ -478,7 +481,7 @@ proc rf_wires {} {
     # boosted coupling of the cs load and the inverter input coupling, above it
     set cb4 [mim cb4 20.0 131.0 30 16.5 2]
     set cin [mim cin 20.0 168.5 30 16.5 2]
-    vwire metal4 15.0 66.6 180.0 1.2
+    vwire metal4 15.0 $yin 180.0 1.2
     set ycb4 [expr {131.0 - 5.0}]
     hwire metal3 34.0 38.2 $ycb4 0.5
     stack23 38.0 $ycb4
@@ -493,15 +496,13 @@ proc rf_wires {} {
     dict set net cb3 $cb3
 
     # outer rf pins
-    dict set pins RFIN [list metal4 9.5 66.1 11.5 67.1]
+    dict set pins RFIN [list metal4 9.5 [expr {$yin - 0.3}] 11.5 [expr {$yin + 0.3}]]
     dict set pins VCG [list metal3 [expr {$vcg_x - 0.25}] 0 [expr {$vcg_x + 0.25}] 1.0]
     dict set pins VB5 [list metal3 [expr {$vb5_x - 0.25}] 0 [expr {$vb5_x + 0.25}] 1.0]
     dict set pins CMG [list metal2 [expr {$cmg_x - 0.25}] 0 [expr {$cmg_x + 0.25}] 1.0]
     dict set pins VDD [list metal2 [expr {$vdd_x - 0.25}] 0 [expr {$vdd_x + 0.25}] 1.0]
     dict set pins VSS [list metal2 [expr {$vss_x - 0.25}] 0 [expr {$vss_x + 0.25}] 1.0]
-    dict set pins OUTP [list metal4 178.0 73.65 180.0 74.85]
-    dict set pins OUTN [list metal4 178.0 51.45 180.0 52.65]
-    dict set pins SINK [list metal4 158.0 59.1 160.0 60.1]
+    dict set pins SINK [list metal4 158.0 [expr {$ysink - 0.3}] 160.0 [expr {$ysink + 0.3}]]
     dict set net cin $cin
     dict set net cb3_y 110.0
 }
@@ -865,17 +866,19 @@ proc cm_block {x0 y0} {
 
 # connections between the rf part and the common-mode region, bottom-edge pins
 proc join_regions {x0 y0 cm} {
-    global pins
+    global pins net
+    lassign [dict get $net buses] yin yon yop ysink
     lassign [lrange [dict get $cm OUTN] 1 end] sx1 sy1 sx2 sy2
     set y [expr {($sy1 + $sy2) / 2.0}]
     hwire metal4 179.0 [expr {$x0 + 0.75}] $y 0.5
-    vwire metal4 179.25 $y 52.05 0.5
+    vwire metal4 179.25 $yon $y 0.5
     lassign [lrange [dict get $cm OUTP] 1 end] sx1 sy1 sx2 sy2
     set y [expr {($sy1 + $sy2) / 2.0}]
     set xj [expr {$x0 - 11.5}]
-    hwire metal4 179.0 [expr {$xj + 0.5}] 74.25 1.2
-    vwire metal4 $xj 74.25 $y 1.0
-    hwire metal4 [expr {$xj - 0.5}] [expr {$x0 + 0.75}] $y 0.5
+    vwire metal4 $xj [expr {$yop - 0.3}] $y 0.6
+    hwire metal4 [expr {$xj - 0.3}] [expr {$x0 + 0.75}] $y 0.5
+    dict set pins OUTP [list metal4 170.0 [expr {$yop - 0.3}] 172.0 [expr {$yop + 0.3}]]
+    dict set pins OUTN [list metal4 170.0 [expr {$yon - 0.3}] 172.0 [expr {$yon + 0.3}]]
 
     # one column a net down to the bottom edge, the highest stub leftmost
     set column [expr {$x0 - 10.5}]
@@ -925,8 +928,6 @@ foreach name {SINK} { probe_label $name {*}[dict get $pins $name]; dict unset pi
 probe_label INVO {*}[dict get $net invo]
 probe_label MID {*}[lrange [dict get $cm MID] 0 end]
 probe_label TAIL {*}[lrange [dict get $cm TAIL] 0 end]
-dict set pins OUTP [list metal4 176.0 73.65 178.0 74.85]
-dict set pins OUTN [list metal4 176.0 51.45 178.0 52.65]
 dict for {name p} $pins { pin $name {*}$p }
 
 select top cell
