@@ -12,7 +12,7 @@ at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/seq.mk
 
-.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares model flow clean
+.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures model flow clean
 
 all: seq
 
@@ -30,13 +30,27 @@ wake: check-corner seq
 # two-tone sweep at typical, recorded with the run that made it
 iip3:
 	@mkdir -p results build
-	@echo "# make iip3: signoff sim $(CONFIG) iip3 --corner tt, schematic, two tones at 900 and 920 MHz" > build/iip3_sweep.txt
+	@echo "# make iip3: signoff sim $(CONFIG) iip3 --corner tt, extracted core, two tones at 900 and 920 MHz" > build/iip3_sweep.txt
 	@for power in $(IIP3_POWERS); do \
 	  signoff sim $(CONFIG) iip3 --corner tt --at pin_dbm=$$power > build/iip3_run.txt || { cat build/iip3_run.txt; exit 1; }; \
 	  head -n 1 build/iip3_run.txt >> build/iip3_sweep.txt; \
 	done
 	@mv build/iip3_sweep.txt results/iip3_sweep.txt
 	@cat results/iip3_sweep.txt
+
+# every row's bench on the schematic core at every corner, for the schematic column beside
+# the extracted figures of signoff run; written by this target, failures too
+SCHEMATIC_BENCHES := ac noise psrr loops wake pdn func
+schematic-figures: seq layout
+	@mkdir -p results build
+	@echo "# make schematic-figures: signoff sim $(CONFIG) BENCH --schematic, every corner, $$(date -u +%Y-%m-%d)" > build/schematic_figures.txt
+	@for bench in $(SCHEMATIC_BENCHES); do \
+	  echo "## signoff sim $(CONFIG) $$bench --schematic" >> build/schematic_figures.txt; \
+	  signoff sim $(CONFIG) $$bench --schematic > build/schematic_run.txt 2>&1; \
+	  grep '^row ' build/schematic_run.txt >> build/schematic_figures.txt || { cat build/schematic_run.txt; exit 1; }; \
+	done
+	@mv build/schematic_figures.txt results/schematic_figures.txt
+	@cat results/schematic_figures.txt
 
 # datasheet curves, written to doc/ by doc/plots.py
 plots:
@@ -56,10 +70,14 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.mag
 
-build/layout/core.mag: layout/core.tcl
+build/layout/core.mag: layout/core.tcl layout/extract.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^core drawn' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout/core.tcl did not finish" >&2; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
+	@grep -q '^core extracted' build/layout/extract.log || { tail -20 build/layout/extract.log; echo "error: layout/extract.tcl did not finish" >&2; exit 1; }
+	@# the kit's mismatch reads mult, so a merged instance must carry its count there too
+	sed 's/ M=\([0-9]*\)/ M=\1 mult=\1/' build/layout/core_merged.spice > build/layout/core_pex.spice
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
 
 pex: layout

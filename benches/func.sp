@@ -33,6 +33,8 @@ cready READY 0 5f
 vpace PACE 0 dc 0 sin(0 {vdd} 900e6 1.3u)
 rpace PACE PACED 1k
 cpace PACED 0 1p
+* klu, because it ran the transient with the extracted core 1.3 to 1.6 times faster
+.options klu
 .tran 0.1n 1.65u
 
 .control

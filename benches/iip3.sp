@@ -21,6 +21,8 @@ xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 
+* klu, because it ran the transient with the extracted core 1.3 to 1.6 times faster
+.options klu
 .tran 5p 300n 0 5p
 
 .control

@@ -28,6 +28,8 @@ xdut VDD 0 RFIN OUTP OUTN IBIAS EN CLK FC_CYC0 FC_CYC1 FC_CYC2 FC_CYC3 READY cus
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 
+* klu, because it ran the transient with the extracted core 1.3 to 1.6 times faster
+.options klu
 .tran 10n 4u
 
 .control

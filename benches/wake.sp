@@ -40,6 +40,8 @@ xref VDDREF 0 RFINREF OUTPREF OUTNREF IBIASREF REFENA REFENB REFFC REFFCB REFCLA
 xloadpref OUTPREF 0 mixer_load
 xloadnref OUTNREF 0 mixer_load
 
+* klu, because it ran the transient with the extracted core 1.3 to 1.6 times faster
+.options klu
 .tran 0.1n 3u
 
 .control

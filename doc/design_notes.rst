@@ -102,3 +102,55 @@ With slow, cold transistors and low resistors the reference is 0.61 V, and the t
 common-mode amplifier kept only 51 mV. The input pair was widened from 20 um to 60 um to lower its
 gate-source voltage, which leaves 80 mV. The cost is a common-mode error of 9.7 mV at ss_cold
 instead of 6.9 mV.
+
+Replica ratios in narrow fingers
+--------------------------------
+Splitting M1, M2 and M5 into 2.5 um fingers moved M2 from 4.4 mA to 3.4 mA and lowered gm1 from
+19.8 mS to 17.6 mS at typical, because the kit's models are binned on the finger width and the
+bias replicas were still single 15 to 18 um fingers. Each replica now has the finger width of the
+device that it copies, which brought the currents back within 1 %.
+
+Match conductance in narrow fingers
+-----------------------------------
+In 2.5 um fingers at 0.18 um, gds1 rose from 0.93 mS to 1.26 mS, and the boosted output returns
+(gain - 1) times gds1 from the match conductance. S11 at typical fell from -9.8 dB to -9.1 dB on
+the schematic and to -8.06 dB on the first extraction, where ff_hot missed the limit at -7.75 dB.
+A wider M1 only added gate capacitance and made S11 worse. M1 is now 0.25 um long at the same
+width, which gives -10.3 dB at typical on the schematic and -8.51 dB or better on the extraction.
+
+Parasitics at the coupled gates
+-------------------------------
+The first extraction lost about 1 dB of S11 at every corner. Dropping groups of extracted
+capacitors from the netlist showed that most of it sits at G2, G4B and INVG (MIM bottom plates,
+gate lines and the gate-to-drain fringe of the finger arrays, which the output swing multiplies),
+and that the capacitance on RFIN itself costs only 0.2 dB. Halving any one coupling capacitor gave
+back less than 0.15 dB, so the loss was recovered in the match conductance (see above) rather
+than in the layout.
+
+Buses over gate lines
+---------------------
+The first drawn core ran the RFIN, OUTP and OUTN buses on metal4 between the rows, over the
+metal3 gate lines. Each bus now lies over a source or drain bar of its own net and crosses the
+gate lines only where a strap must, which removed 4 to 6 fF of gate-to-output coupling on G2 and
+G4B and 8 fF from RFIN to the bias gates.
+
+Abutted guard rings
+-------------------
+Generated devices abutted at the pitch of their guard rings shared a ring side, but the contacts
+of the two ring corners came closer than the mcon and metal1 spacing. Every neighbour now keeps
+0.5 um between ring centre lines.
+
+MIM arrays with several columns
+-------------------------------
+The kit's MIM generator joins the top plates of a column but not of neighbouring columns, and the
+bottom-plate strip of each column lies between the columns on metal4. A bus across the array
+would short the two plates. The couplings on the signal path are single columns mirrored so that
+the strip faces away from the bus, and the large bypass arrays join their top plates above the
+array.
+
+Planted circuit fault after the core was drawn
+----------------------------------------------
+The planted fault in M1's schematic no longer reached any simulation of the project
+configuration, because the core is simulated from its extraction. The circuit fault of that
+configuration now sits in the bias, which stays schematic (the sink replica's degeneration
+entered at a tenth of its length), and fails s11. The drawn core has its own layout fault.

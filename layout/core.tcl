@@ -928,10 +928,13 @@ foreach name {SINK} { probe_label $name {*}[dict get $pins $name]; dict unset pi
 probe_label INVO {*}[dict get $net invo]
 probe_label MID {*}[lrange [dict get $cm MID] 0 end]
 probe_label TAIL {*}[lrange [dict get $cm TAIL] 0 end]
-dict for {name p} $pins { pin $name {*}$p }
+foreach name {VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP} {
+    pin $name {*}[dict get $pins $name]
+}
 
 select top cell
 writeall force
 gds write core.gds
+
 puts "core drawn: [box values]"
 quit -noprompt

@@ -32,27 +32,30 @@ xbias vdd 0 ibias vcg vb5 vb2 vpb vtail iref irep ena enb fc fcb bias
 
 * common-gate input and its current sink
 vdrain1 drain1 0 0.8
-xm1 drain1 vcg vx 0 sky130_fd_pr__nfet_01v8 w=360 l=0.18 nf=36 ad=53.6 as=53.6 pd=381 ps=381
-xm5 vx vb5 source5 0 sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=20 ad=45.7 as=45.7 pd=321 ps=321
+xm1 drain1 vcg vx 0 sky130_fd_pr__nfet_01v8 w=360 l=0.18 nf=144 ad=59.4 as=60.13 pd=407.5 ps=413.1
+xm5 vx vb5 source5 0 sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
 xr5 source5 sink5 0 sky130_fd_pr__res_high_po w=5.73 l=8.98 m=2
 vsink5 sink5 0 0
 
-* common-source device behind its gate resistor
+* common-source device behind its gate resistor and coupling cap
 xr2 vb2 gate2 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xccs vx gate2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 vdrain2 drain2 0 0.8
-xm2 drain2 gate2 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=44.9 as=44.9 pd=319 ps=319
+xm2 drain2 gate2 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
 
 * inverter current source
 xpinv draininv vpb vddinv vddinv sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=13 as=13 pd=93 ps=93
-vdraininv draininv 0 0.6
+* drain 0.3 V under vdd, where the feed node of the core sits
+vdraininv draininv 0 {vdd-0.3}
 
 * ota tail
-xtail draintail vtail 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xtail draintail vtail 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
 vdraintail draintail 0 0.3
 
 * common-mode loop reference and replica
-xrref iref 0 0 sky130_fd_pr__res_high_po w=0.35 l=39.29
-xprep irep irep vddrep vddrep sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrref iref 0 0 sky130_fd_pr__res_high_po w=0.69 l=83.8
+xcref iref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
+xprep irep irep vddrep vddrep sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 
 .control
 set num_threads=1
@@ -72,12 +75,12 @@ let i_m2 = -i(vdrain2)
 let i_inv = i(vdraininv)
 let i_tail = -i(vdraintail)
 let vref = v(iref)
-let i_rep = -i(vrepsupply)
+let i_rep_off = -i(vrepsupply)
 let i_vdd = -i(vsupply)
 let i_ibias = i(vibias)
 let i_total = i_vdd + i_ibias
 print vx vx_replica vcg vb5 vb2 vpb vtail
-print i_m1 i_m5 i_m2 i_inv i_tail vref i_rep
+print i_m1 i_m5 i_m2 i_inv i_tail vref i_rep_off
 print i_vdd i_ibias i_total
 
 * enable with fast-charge
@@ -100,6 +103,17 @@ let err_vb2_fc_end = 100 * (vb2_fc_end / vb2_final - 1)
 print vcg_final vb5_final vb2_final
 print t_vcg t_vb5 t_vb2
 print err_vcg_fc_end err_vb5_fc_end err_vb2_fc_end
+
+* preset replica during fast-charge
+meas tran t_fc_start when v(fc)={vdd/2} rise=1
+let rep_from = t_fc_end - 100n
+let i_rep = -i(vrepsupply)
+meas tran i_rep_fc avg i_rep from=$&rep_from to=$&t_fc_end
+let rep_level = 0.9 * i_rep_fc
+meas tran t_rep_rise when i_rep=$&rep_level rise=1
+let t_rep_on = t_rep_rise - t_fc_start
+let i_rep_end = i_rep[last]
+print i_rep_fc t_rep_on i_rep_end
 
 * power-down leakage, enable held low
 alterparam ton=1
