@@ -9,6 +9,7 @@ vinvo INVO VSS 0.6
 xcore VSS standin_core
 vp OUTP 0 0.8
 vn OUTN 0 0.8
+rin RFIN 0 50
 ribias IBIAS 0 10k
 .ends lna
 
