@@ -3,10 +3,12 @@ CUSP datasheet
 
 CUSP is an inductorless balun LNA for 400 to 960 MHz on SKY130 at 1.8 V. It gives 18 dB or more of
 differential voltage gain from a 50 ohm single-ended input, drives a passive mixer, and is woken
-by its own sequencer from a 32 MHz clock. This edition is the first whole circuit. Every figure
-comes from the schematic with junction areas and estimated wire loads, in the run
-``signoff run signoff/cusp.toml`` of ``make test`` (CI on a clean clone, 729 s). No layout is
-drawn and the real-number model is not built, so no figure here is extracted or from the model.
+by its own sequencer from a 32 MHz clock. The core (signal path, common-mode loop and switches) is
+drawn and clean in DRC and LVS, and the figures of the results table in the README come from its
+extracted netlist with the bias and the sequencer on the schematic. The figures further down this
+page are from the schematic run of the first whole circuit, before the RF devices were split into
+2.5 um fingers, and are kept until the datasheet is rewritten with the model. The real-number
+model is not built.
 
 Pins
 ----

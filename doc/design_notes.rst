@@ -131,8 +131,9 @@ Buses over gate lines
 ---------------------
 The first drawn core ran the RFIN, OUTP and OUTN buses on metal4 between the rows, over the
 metal3 gate lines. Each bus now lies over a source or drain bar of its own net and crosses the
-gate lines only where a strap must, which removed 4 to 6 fF of gate-to-output coupling on G2 and
-G4B and 8 fF from RFIN to the bias gates.
+gate lines only where a strap must, which removed 2.5 fF of gate-to-output coupling on G2, 6 fF
+on G4B and 6 fF from RFIN to the bias gates. S11 gained only 0.12 dB, because most of that
+coupling is in the finger arrays themselves.
 
 Abutted guard rings
 -------------------
@@ -150,7 +151,20 @@ array.
 
 Planted circuit fault after the core was drawn
 ----------------------------------------------
-The planted fault in M1's schematic no longer reached any simulation of the project
-configuration, because the core is simulated from its extraction. The circuit fault of that
+The planted fault in M1's schematic would change only the schematic, which the project
+configuration no longer simulates for the core, so its s11 row could not see it. The circuit fault of that
 configuration now sits in the bias, which stays schematic (the sink replica's degeneration
 entered at a tenth of its length), and fails s11. The drawn core has its own layout fault.
+
+Whole-circuit transients on the extraction
+------------------------------------------
+With the sign-off command's own extraction, where every finger is a device of its own (740 in the
+core), one wake run took more than 17 minutes on a loaded machine, against 2 to 5 minutes on the
+schematic, and the wake bench holds two copies of the LNA. layout/extract.tcl now writes the
+simulation netlist with Magic's parallel devices merged into one instance with M (72 devices),
+and the kit's mismatch parameter mult carries the same count, so a merged device keeps the
+mismatch of its whole area. The transient benches also use KLU. One wake run then takes about
+6.6 minutes on an idle core. At every corner the merged netlist and the command's own extraction
+agree within 0.07 dB in gain, S11 and noise figure (ac and noise at all six corners, both
+netlists), the merged one being the better by that much on S11 at ss_hot (-8.58 dB against
+-8.51 dB).

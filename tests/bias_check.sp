@@ -32,14 +32,14 @@ xbias vdd 0 ibias vcg vb5 vb2 vpb vtail iref irep ena enb fc fcb bias
 
 * common-gate input and its current sink
 vdrain1 drain1 0 0.8
-xm1 drain1 vcg vx 0 sky130_fd_pr__nfet_01v8 w=360 l=0.18 nf=144 ad=59.4 as=60.13 pd=407.5 ps=413.1
+xm1 drain1 vcg vx 0 sky130_fd_pr__nfet_01v8 w=360 l=0.25 nf=144 ad=52.2 as=53.03 pd=401.8 ps=407.4
 xm5 vx vb5 source5 0 sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
 xr5 source5 sink5 0 sky130_fd_pr__res_high_po w=5.73 l=8.98 m=2
 vsink5 sink5 0 0
 
 * common-source device behind its gate resistor and coupling cap
 xr2 vb2 gate2 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xccs vx gate2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+xccs vx gate2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=3
 vdrain2 drain2 0 0.8
 xm2 drain2 gate2 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
 

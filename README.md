@@ -34,25 +34,37 @@ clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
 
 ## Results
 
-Every figure below is from the schematic (with junction areas and the estimated wire loads of
-circuits/wires.spice), from the run `signoff run signoff/cusp.toml` recorded in
-[doc/datasheet.rst](doc/datasheet.rst). No layout is drawn yet, so no figure is extracted, and the
-real-number model is not built.
+The core (signal path, common-mode loop and switches) is drawn by layout/core.tcl and passes DRC
+(the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/core.toml`, which
+ends SIGNOFF PASS with core_gain met on the extracted core. The extracted column comes from
+`signoff run signoff/cusp.toml` in `bash .ci/run` on a clean clone (run on 2026-12-23, 2086 s),
+which simulates the core's capacitance-only extraction (layout/extract.tcl, parallel fingers
+merged) with the bias and the sequencer on the schematic. Its table says "on the schematic" for
+every row, although each run's cells.spice holds the project's extraction of the core. The
+schematic column comes from `signoff sim signoff/cusp.toml BENCH --schematic` for ac, noise and
+loops on the same sources; the other benches were not rerun on the schematic core in this change
+(`make schematic-figures` does it). The real-number model is not built.
 
-| figure | limit of the specification | result over the five corners and the crossing | source |
+| figure | limit of the specification | extracted, over the five corners and the crossing | schematic |
 |---|---|---|---|
-| differential gain, 400 to 960 MHz | 14 dB or more | 18.3 dB (ff_hot) to 21.9 dB | schematic, ac |
-| noise figure at 900 MHz | 5 dB or less | 3.4 to 4.7 dB (ff_hot); 4.0 dB at tt against the 3.5 dB stretch goal | schematic, noise |
-| S11, 400 to 960 MHz | -8 dB or less | -10.7 to -9.0 dB (ss_hot) | schematic, ac |
-| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 28.9 dB (ss_hot, 20 mismatch samples) or more | schematic, psrr |
-| common-mode loop phase margin | 50 degrees or more | 70.7 (ss_cold) to 80.0 degrees | schematic, loops |
-| supply power at typical | 18 mW or less | 13.2 mW | schematic, wake |
-| common mode within 2 % after enable | 2 us or less | 0.44 to 1.03 us (ss_cold, FC_CYC 15) | schematic with the sequencer, wake |
-| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.012 uA | schematic with the sequencer, pdn |
-| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | 20.3 dB at tt, 18.3 dB (ff_hot) or more | schematic with the sequencer, func |
-| IIP3, two tones at typical | -15 dBm or better (stretch) | -4.6 dBm | schematic, iip3 |
+| differential gain, 400 to 960 MHz | 14 dB or more | 18.4 (ff_hot) to 20.8 dB | 19.0 (ff_hot) to 22.0 dB |
+| noise figure at 900 MHz | 5 dB or less | 3.42 to 4.80 dB (ff_hot); 4.08 dB at tt against the 3.5 dB stretch goal | 3.32 to 4.68 dB; 3.97 dB at tt |
+| S11, 400 to 960 MHz | -8 dB or less | -10.2 to -8.58 dB (ss_hot) | -11.3 to -9.60 dB (ss_hot) |
+| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | 14.9 mS (ss_hot) or more | 15.2 mS or more |
+| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 29.0 dB (ss_hot, 20 mismatch samples) or more | not rerun |
+| common-mode loop phase margin | 50 degrees or more | 70.3 (ss_cold) to 78.4 degrees | 71.4 to 79.1 degrees |
+| inverter loop phase margin | 50 degrees or more | 101 degrees (ss_cold_lowres) or more | 101 degrees or more |
+| supply power at typical | 18 mW or less | 12.3 mW | not rerun |
+| common mode within 2 % after enable | 2 us or less | 0.48 to 0.99 us (ss_cold, FC_CYC 15) | not rerun |
+| common mode settled before READY | 0 us or more (own row) | 0.042 us (ss_cold, FC_CYC 0) or more | not rerun |
+| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.030 uA | not rerun |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | 19.8 dB at tt, 18.4 dB (ff_hot) or more | not rerun |
+| IIP3, two tones at typical | -15 dBm or better (stretch) | -4.4 dBm | not rerun |
 | model gain against transistors | within 0.5 dB | not built | |
-| extracted gain, noise figure, S11 and phase margin | as above | not built (no layout) | |
+
+The layout (picture written by `make layout`):
+
+![drawn core](doc/core_layout.png)
 
 ## Setting up and running
 
@@ -68,13 +80,17 @@ SIGNOFF OPEN, which `make test` accepts; SIGNOFF FAIL or ERROR fails it.
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise, psrr and loops benches at that process, supply and temperature; CORNER is tt, ss, ff or a corner name of signoff/cusp.toml |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise, psrr and loops benches on the extracted core at that process, supply and temperature; CORNER is tt, ss, ff or a corner name of signoff/cusp.toml |
 | `make wake CORNER=ff TEMP=85` | wake bench with the sequencer, fc_cyc 0 and 15 |
 | `make iip3` | two-tone sweep from -45 to -20 dBm at typical, recorded in results/iip3_sweep.txt |
 | `make plots` | datasheet curves in doc/ (needs matplotlib) |
 | `make seq` | synthesis of rtl/cusp_seq.sv and its SPICE netlist on the kit's cells |
 | `make test` | everything CI runs |
-| `make layout pex model flow` | not built yet; each prints an error |
+| `make layout` | draws the core with layout/core.tcl into build/layout, writes its capacitance-only netlist (layout/extract.tcl) and the picture doc/core_layout.png |
+| `make pex` | `signoff extract signoff/core.toml core`: the LVS match and the sign-off command's own netlist in build/extracted |
+| `make noise-shares CORNER=ss` | the largest noise contributors at 900 MHz, on the schematic core (device names) |
+| `make schematic-figures` | every bench on the schematic core at every corner, into results/schematic_figures.txt |
+| `make model flow` | not built yet; each prints an error |
 
 An unknown corner such as `make sim CORNER=nokit` stops with an error before anything runs.
 
@@ -82,13 +98,15 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 
 | folder | contents |
 |---|---|
-| circuits/ | one block a file: cg_stage, cs_stage, loads, ff_inv, cmfb, switches, bias; core, lna and cusp instantiate them; wires.spice holds the estimated wire capacitance |
+| circuits/ | one block a file: cg_stage, cs_stage, loads, ff_inv, cmfb, switches, bias; core, lna and cusp instantiate them; lna.spice holds the estimated wires between core and bias |
+| layout/ | core.tcl draws the core with the kit's Magic device generators, extract.tcl writes its simulation netlist, png.py its picture |
 | rtl/ | cusp_seq.sv, its synthesis script and the netlist converter |
 | benches/ | the signoff decks: ac, noise, psrr, loops, wake, pdn, func, iip3, and their fixtures |
-| signoff/ | cusp.toml, the locked limits cusp.limits.toml and the pending list |
+| signoff/ | cusp.toml (every row, extracted core), core.toml (DRC, LVS and core_gain of the drawn core), their locked limits and the pending list |
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. Its last run took 729 s of wall time on 8 cores, about
-10 minutes of which are the signoff run. The sign-off ends SIGNOFF OPEN while the rows listed in
+CI runs `bash .ci/run` in a fresh clone. Its last run took 2086 s of wall time on 8 cores, about
+31 minutes of which are the two signoff runs, most of it the wake and func transients on the
+extracted core. The sign-off ends SIGNOFF OPEN while the rows listed in
 signoff/pending are open.
