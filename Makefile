@@ -12,7 +12,7 @@ at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/seq.mk
 
-.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures model flow clean
+.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures model seq-sim wake-delay flow clean
 
 all: seq
 
@@ -87,7 +87,21 @@ pex: layout
 noise-shares: check-corner
 	signoff sim $(CONFIG) noise_shares --corner $(corner) --schematic $(at)
 
-model flow:
+# the model at one corner beside the schematic's gain, noise figure and supply rejection
+model: check-corner
+	signoff sim $(CONFIG) model --corner $(corner) $(at)
+	signoff sim $(CONFIG) noise --corner $(corner) --schematic $(at)
+	signoff sim $(CONFIG) psrr --corner $(corner) --schematic --samples 0 $(at)
+
+# sequencer testbench on the RTL and the synthesised netlist
+seq-sim:
+	sh benches/seq.sh
+
+# wake-up delays of the model, from the figures of the last recorded signoff run
+wake-delay:
+	python3 model/wake_delay.py
+
+flow:
 	@echo "error: 'make $@' is not built yet; it stands open in signoff/pending" >&2; exit 2
 
 clean:

@@ -1,0 +1,131 @@
+cusp model blocks: operating point, path drives, output admittances, noise terms, supply coupling and state currents
+.include header.spice
+.include cells.spice
+
+* supply and controls from their own sources, so that each power state can be set
+vdd VDD 0 dc {vdd} ac 0
+vbench BENCH 0 {vdd}
+xibias BENCH IBIAS ibias_source
+vena ENA 0 dc {vdd}
+venb ENB 0 dc 0
+vfc FC 0 dc 0
+vfcb FCB 0 dc {vdd}
+vclamp CLAMP 0 dc 0
+
+* noiseless 50 ohm source, so the noise terms are referred to 290 K at any temperature
+vsrc SRC 0 dc 0 ac 1
+rsrc SRC BOARD 50 noisy=0
+cblock BOARD RFIN 1n
+
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xloadp OUTP 0 mixer_load
+xloadn OUTN 0 mixer_load
+
+* ac shorts for the admittance runs, open until then
+cshortin RFIN 0 1e-18
+
+* test currents into each output, off until the admittance runs
+itestp 0 OUTP dc 0 ac 0
+itestn 0 OUTN dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* transconductances at the ready-state operating point
+op
+let gm1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gmb1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gmbs]
+let gds1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[gds]
+let gm2 = @m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8[gm]
+let gm3b = @m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8[gm]
+let gm4b = @m.xdut.xcore.xloads.xm4b.msky130_fd_pr__pfet_01v8[gm]
+let idd_ready_ma = -1000 * i(vdd)
+let supply = v(VDD)
+set supply = "$&supply"
+print gm1 gmb1 gds1 gm2 gm3b gm4b idd_ready_ma
+
+* noise terms at 900 MHz: each group's output noise over the source's
+noise v(OUTP, OUTN) vsrc lin 2 900e6 901e6 1
+setplot noise1
+let excess = inoise_spectrum[0]^2 / (4 * 1.380649e-23 * 290 * 50)
+setplot noise2
+let total = onoise_total^2
+let noise_m1 = noise1.excess * onoise_total.m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8^2 / total
+let noise_m5 = noise1.excess * (onoise_total.m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xdut.xcore.xcg.xrdeg1.rbody^2 + onoise_total_r.xdut.xcore.xcg.xrdeg1.rhead^2 + onoise_total_r.xdut.xcore.xcg.xrdeg2.rbody^2 + onoise_total_r.xdut.xcore.xcg.xrdeg2.rhead^2) / total
+let noise_m2 = noise1.excess * onoise_total.m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8^2 / total
+let noise_m3 = noise1.excess * (onoise_total.m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8^2) / total
+let noise_m4 = noise1.excess * (onoise_total.m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b.msky130_fd_pr__pfet_01v8^2) / total
+let noise_inverter = noise1.excess * (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
+let noise_sense = noise1.excess * (onoise_total_r.xdut.xcore.xcmfb.xrs1.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs1.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rhead^2) / total
+let noise_rest = noise1.excess - noise_m1 - noise_m5 - noise_m2 - noise_m3 - noise_m4 - noise_inverter - noise_sense
+print noise_m1 noise_m5 noise_m2 noise_m3 noise_m4 noise_inverter noise_sense noise_rest
+
+* coupled gate drives over the pin voltage, each path with its neighbours in place: in band at
+* 700 MHz, and below each high-pass corner (1 MHz for the cs gate, 10 MHz for the boosted gates)
+ac dec 1 1e6 10e6
+let low2 = mag(v(xdut.xcore.xcs.G2)[0] / v(RFIN)[0])
+let low3 = mag(v(xdut.xcore.xloads.G3B)[1] / v(RFIN)[1])
+let low4 = mag(v(xdut.xcore.xloads.G4B)[1] / v(RFIN)[1])
+set low2 = "$&low2"
+set low3 = "$&low3"
+set low4 = "$&low4"
+ac lin 1 700e6 700e6
+let k2 = mag(v(xdut.xcore.xcs.G2) / v(RFIN))
+let ak3 = mag(v(xdut.xcore.xloads.G3B) / v(RFIN))
+let k4 = mag(v(xdut.xcore.xloads.G4B) / v(RFIN))
+let fhp2_mhz = 1 * sqrt(k2^2 / $low2^2 - 1)
+let fhp3_mhz = 10 * sqrt(ak3^2 / $low3^2 - 1)
+let fhp4_mhz = 10 * sqrt(k4^2 / $low4^2 - 1)
+print k2 ak3 k4 fhp2_mhz fhp3_mhz fhp4_mhz
+
+* output admittance at 700 MHz with the pin held at ac ground, since the gain is taken from the
+* pin voltage; with the 50 ohm source in place m1 degenerates and the load reads 1 dB high
+alter @vsrc[acmag] = 0
+alter cshortin capacitance = 1
+alter @itestp[acmag] = 1
+ac lin 1 700e6 700e6
+let y1 = 1 / v(OUTP)
+let g1_ms = 1000 * real(y1)
+let c1_ff = 1e15 * imag(y1) / (2 * pi * 700e6)
+print g1_ms c1_ff
+alter @itestp[acmag] = 0
+alter @itestn[acmag] = 1
+ac lin 1 700e6 700e6
+let y2 = 1 / v(OUTN)
+let g2_ms = 1000 * real(y2)
+let c2_ff = 1e15 * imag(y2) / (2 * pi * 700e6)
+print g2_ms c2_ff
+alter @itestn[acmag] = 0
+alter cshortin capacitance = 1e-18
+
+* supply to differential output at 1 and 10 MHz
+alter @vdd[acmag] = 1
+ac dec 1 1e6 10e6
+let supply_db = db(v(OUTP) - v(OUTN))
+let supply_1mhz_db = supply_db[0]
+let supply_10mhz_db = supply_db[1]
+print supply_1mhz_db supply_10mhz_db
+alter @vdd[acmag] = 0
+alter @vsrc[acmag] = 1
+
+* supply current in each power state
+alter vclamp dc = $supply
+op
+let idd_settle_ma = -1000 * i(vdd)
+print idd_settle_ma
+alter vfc dc = $supply
+alter vfcb dc = 0
+op
+let idd_charge_ma = -1000 * i(vdd)
+print idd_charge_ma
+alter vfc dc = 0
+alter vfcb dc = $supply
+alter vena dc = 0
+alter venb dc = $supply
+op
+let idd_off_ua = -1e6 * i(vdd)
+print idd_off_ua
+.endc
+.end
