@@ -5,10 +5,10 @@ SEQ_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 
 seq: $(SEQ_BUILD)/cusp_seq.spice
 
-$(SEQ_BUILD)/cusp_seq.v: rtl/cusp_seq.sv rtl/synth.sh
+$(SEQ_BUILD)/cusp_seq.v $(SEQ_BUILD)/cusp_seq.json &: rtl/cusp_seq.sv rtl/synth.sh
 	sh rtl/synth.sh
 
-$(SEQ_BUILD)/cusp_seq.spice: $(SEQ_BUILD)/cusp_seq.v rtl/netlist_spice.py
+$(SEQ_BUILD)/cusp_seq.spice: $(SEQ_BUILD)/cusp_seq.json rtl/netlist_spice.py
 	python3 rtl/netlist_spice.py --cells $(SEQ_CELLS) $< $@
 
 # block bench of the sequencer on transistors, typical corner

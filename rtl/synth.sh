@@ -9,6 +9,8 @@ mkdir -p "$OUT"
 export TMPDIR=/tmp
 # no probes, extra-supply, delay or clock-gating cells
 DONT="-dont_use *probe* -dont_use *lpflow* -dont_use *clkdly* -dont_use *dlygate* -dont_use *dlclkp* -dont_use *sdlclkp*"
+# internal names are enumerated before both writes so the .v, the JSON and the
+# SPICE netlist agree, and the JSON leaves out the Liberty blackboxes
 yosys -q -l "$OUT/synth.log" -p "
 read_liberty -lib $LIB
 read_slang rtl/cusp_seq.sv --top cusp_seq
@@ -21,7 +23,10 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 opt_clean -purge
 check -assert -mapped
 tee -o $OUT/stat.txt stat -liberty $LIB
+rename -enumerate
 write_verilog -noattr -noexpr $OUT/cusp_seq.v
+select cusp_seq
+write_json -selected $OUT/cusp_seq.json
 "
 # stop on any internal cell left unmapped
 if grep -q '^ *\\\$' "$OUT/cusp_seq.v"; then

@@ -1,8 +1,0 @@
-/* Cut off in the middle of an instance. */
-module truncated(a, y);
-  input a;
-  wire a;
-  output y;
-  wire y;
-  sky130_fd_sc_hd__inv_1 _0_ (
-    .A(a),
