@@ -12,7 +12,7 @@ at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/seq.mk
 
-.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures model seq-sim wake-delay flow clean
+.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures pad-figures model seq-sim wake-delay flow clean
 
 all: seq
 
@@ -52,9 +52,25 @@ schematic-figures: seq layout
 	@mv build/schematic_figures.txt results/schematic_figures.txt
 	@cat results/schematic_figures.txt
 
-# datasheet curves, written to doc/ by doc/plots.py
-plots:
-	python3 doc/plots.py
+# s11 and noise figure with 0.2 pF of pad and esd at the pin, extracted core, every corner
+pad-figures: seq layout
+	@mkdir -p results build
+	@echo "# make pad-figures: signoff sim $(CONFIG) BENCH --at cpad=0.2e-12, extracted core, every corner, $$(date -u +%Y-%m-%d)" > build/pad_figures.txt
+	@for bench in ac noise; do \
+	  echo "## signoff sim $(CONFIG) $$bench --at cpad=0.2e-12" >> build/pad_figures.txt; \
+	  signoff sim $(CONFIG) $$bench --at cpad=0.2e-12 > build/pad_run.txt 2>&1; \
+	  grep '^row ' build/pad_run.txt >> build/pad_figures.txt || { cat build/pad_run.txt; exit 1; }; \
+	done
+	@mv build/pad_figures.txt results/pad_figures.txt
+	@cat results/pad_figures.txt
+
+# datasheet curves from the run folders of the last signoff run, and the layout picture
+RUN ?= build/signoff/cusp
+plots: layout
+	@python3 -c "import matplotlib" 2>/dev/null || { \
+	  echo "make plots: matplotlib is missing, installing it with pip"; \
+	  python3 -m pip install --quiet matplotlib || exit 1; }
+	python3 doc/plots.py $(RUN)
 
 test: seq layout
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -101,8 +117,9 @@ seq-sim:
 wake-delay:
 	python3 model/wake_delay.py
 
+# stock OpenROAD flow on the sequencer into build/flow, then its figures
 flow:
-	@echo "error: 'make $@' is not built yet; it stands open in signoff/pending" >&2; exit 2
+	sh flow/run.sh
 
 clean:
 	rm -rf build

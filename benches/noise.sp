@@ -13,6 +13,10 @@ vsrc SRC 0 dc 0 ac 1
 rsrc SRC BOARD 50 noisy=0
 cblock BOARD RFIN 1n
 
+* pad and esd capacitance at the pin, none unless a run asks for it
+.param cpad=0
+cpad RFIN 0 {cpad}
+
 xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load

@@ -86,5 +86,13 @@ meas tran vcm_end avg vcm from=2.9u to=3u
 meas tran vcm_ref avg vcm_final from=2.9u to=3u
 let cm_drift_mv = 1000 * (vcm_end - vcm_ref)
 print clamp_diff_mv power_mw cm_drift_mv
+
+* waveforms for the datasheet, on the even grid of the time step
+linearize
+let fc_v = v(xdut.FC)
+let clamp_v = v(xdut.CLAMP)
+let ready_v = v(READY)
+set wr_singlescale
+wrdata wake_wave.txt vcm fc_v clamp_v ready_v
 .endc
 .end

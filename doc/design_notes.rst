@@ -168,3 +168,28 @@ mismatch of its whole area. The transient benches also use KLU. One wake run the
 agree within 0.07 dB in gain, S11 and noise figure (ac and noise at all six corners, both
 netlists), the merged one being the better by that much on S11 at ss_hot (-8.58 dB against
 -8.51 dB).
+
+Model output load read with the source in place
+-----------------------------------------------
+The first model bench took each output's load from a test current with the 50 ohm source at rest,
+and the model's gain came out 1.0 dB above the schematic's at tt. Held only by the source, the pin
+moves with the test current, so M1 is degenerated and its drain looks far stiffer than it is in
+the gain from the pin voltage. The load is now read with the pin held at ac ground, and the model
+agrees with the schematic within 0.12 dB at every corner (model bench, ``signoff sim`` of bench
+model at every corner).
+
+High-pass corner fitted at the wrong frequency
+----------------------------------------------
+The model bench first fitted each coupled gate's high-pass corner from its drive at 20 MHz, then
+at 10 MHz. At ss_cold the common-source gate's drive at 10 MHz was a little above its in-band value,
+the fit took the root of a negative number and the bench failed on a missing figure. That corner
+sits near 2 MHz, so its drive is now read at 1 MHz and the boosted gates' at 10 MHz.
+
+Circuit fault that moves the model
+----------------------------------
+The preset switch at a tenth of its width is the slip the wake bench was built to catch, but the
+switch is part of the drawn core, so a patch of its schematic does not reach the extracted
+benches. The fault was moved to the common-source mirror output in the bias, entered with l=5
+instead of 0.5. In the model bench at tt (schematic, by hand in a copy) gm2 fell from 54 to 6.6 mS,
+the gain to 10.5 dB, S11 to -2.3 dB and the noise figure rose to 5.4 dB. A first try at a tenth of
+the width put the fingers at 0.4 um, under the kit's least bin, and only halved gm2.

@@ -1,7 +1,6 @@
-"""Datasheet curves from the ac and noise benches, schematic, at three corners."""
+"""Datasheet curves from the run folders of a recorded signoff run of signoff/cusp.toml."""
 
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -9,47 +8,92 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-CONFIG = "signoff/cusp.toml"
 CORNERS = ("tt", "ss_hot", "ff_hot")
-RUNS = "build/signoff/cusp.sim.{bench}/spec/{bench}/{corner}/{name}"
+SOURCE = "extracted core, signoff run signoff/cusp.toml"
 
 
-def curves(bench, corner, name):
-    """Run one bench at one corner and read the columns that its deck wrote with wrdata."""
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], check=True,
-                   stdout=subprocess.DEVNULL)
-    path = RUNS.format(bench=bench, corner=corner, name=name)
-    rows = [[float(word) for word in line.split()] for line in open(path) if line.strip()]
-    if not rows:
-        sys.exit(f"plots.py: {path} holds no data")
+def columns(run, bench, case, name):
+    """The numeric columns that a deck wrote with wrdata, or an error naming the file."""
+    path = os.path.join(run, "spec", bench, case, name)
+    if not os.path.isfile(path):
+        sys.exit(f"plots.py: error: no {path}; run 'signoff run signoff/cusp.toml' (make test) first")
+    rows = []
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if not words or not words[0][0] in "0123456789-+.":
+                continue
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                sys.exit(f"plots.py: error: {path} has a line that is not numbers: {line.strip()}")
+    if len(rows) < 2:
+        sys.exit(f"plots.py: error: {path} holds no curve")
     return list(zip(*rows))
 
 
-def main():
+def band(axes, limit, label):
+    axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.axvspan(0.4, 0.96, color="grey", alpha=0.1)
+    axes.set_ylabel(label)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+
+
+def gain_and_match(run):
     figure, (gain_axes, s11_axes) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
-    noise_figure, noise_axes = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        columns = curves("ac", corner, "ac_curves.txt")
-        frequency = [f / 1e9 for f in columns[0]]
-        gain_axes.plot(frequency, columns[1], label=corner)
-        s11_axes.plot(frequency, columns[3], label=corner)
-        columns = curves("noise", corner, "nf_curve.txt")
-        noise_axes.plot([f / 1e9 for f in columns[0]], columns[1], label=corner)
-    for axes, limit, label in ((gain_axes, 14, "differential gain (dB)"),
-                               (s11_axes, -8, "S11 (dB)"), (noise_axes, 5, "noise figure (dB)")):
-        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-        axes.axvspan(0.4, 0.96, color="grey", alpha=0.1)
-        axes.set_ylabel(label)
-        axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=8)
+        data = columns(run, "ac", corner, "ac_curves.txt")
+        frequency = [f / 1e9 for f in data[0]]
+        gain_axes.plot(frequency, data[1], label=corner)
+        s11_axes.plot(frequency, data[3], label=corner)
+    band(gain_axes, 14, "differential gain (dB)")
+    band(s11_axes, -8, "S11 (dB)")
+    gain_axes.set_xscale("log")
     s11_axes.set_xlabel("frequency (GHz)")
-    noise_axes.set_xlabel("frequency (GHz)")
-    figure.suptitle("schematic, signoff sim ac", fontsize=9)
-    noise_figure.suptitle("schematic, signoff sim noise, 290 K source", fontsize=9)
+    figure.suptitle(f"{SOURCE}, bench ac", fontsize=9)
     figure.tight_layout()
-    noise_figure.tight_layout()
     figure.savefig(os.path.join("doc", "gain_s11.png"), dpi=90)
-    noise_figure.savefig(os.path.join("doc", "noise_figure.png"), dpi=90)
+
+
+def noise(run):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        data = columns(run, "noise", corner, "nf_curve.txt")
+        axes.plot([f / 1e9 for f in data[0]], data[1], label=corner)
+    band(axes, 5, "noise figure (dB)")
+    axes.set_xlabel("frequency (GHz)")
+    figure.suptitle(f"{SOURCE}, bench noise, 290 K source", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join("doc", "noise_figure.png"), dpi=90)
+
+
+def wake(run):
+    figure, (cm_axes, logic_axes) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for fc_cyc in (0, 15):
+        data = columns(run, "wake", f"tt_fc_cyc_{fc_cyc}", "wake_wave.txt")
+        time = [t * 1e6 for t in data[0]]
+        cm_axes.plot(time, data[1], label=f"FC_CYC {fc_cyc}")
+        for column, lane in ((2, 2), (3, 1), (4, 0)):
+            logic_axes.plot(time, [lane * 1.3 + value / 1.8 for value in data[column]],
+                            color=f"C{column}", linestyle="-" if fc_cyc == 0 else ":")
+    cm_axes.set_ylabel("output common mode (V)")
+    cm_axes.grid(True, linewidth=0.3)
+    cm_axes.legend(fontsize=8)
+    logic_axes.set_yticks([2.6 + 0.5, 1.3 + 0.5, 0.5])
+    logic_axes.set_yticklabels(["FC", "CLAMP", "READY"])
+    logic_axes.set_xlabel("time (us), EN rises at 0.1 us")
+    logic_axes.grid(True, linewidth=0.3)
+    figure.suptitle(f"{SOURCE}, bench wake at tt, FC_CYC 0 (solid) and 15 (dotted)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join("doc", "wake.png"), dpi=90)
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "cusp")
+    gain_and_match(run)
+    noise(run)
+    wake(run)
 
 
 if __name__ == "__main__":

@@ -36,31 +36,44 @@ clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
 
 The core (signal path, common-mode loop and switches) is drawn by layout/core.tcl and passes DRC
 (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/core.toml`, which
-ends SIGNOFF PASS with core_gain met on the extracted core. The extracted column comes from
-`signoff run signoff/cusp.toml` in `bash .ci/run` on a clean clone (run on 2026-12-23, 2086 s),
-which simulates the core's capacitance-only extraction (layout/extract.tcl, parallel fingers
-merged) with the bias and the sequencer on the schematic. Its table says "on the schematic" for
-every row, although each run's cells.spice holds the project's extraction of the core. The
-schematic column comes from `signoff sim signoff/cusp.toml BENCH --schematic` for ac, noise and
-loops on the same sources; the other benches were not rerun on the schematic core in this change
-(`make schematic-figures` does it). The real-number model is not built.
+ends SIGNOFF PASS with core_gain met on the extracted core.
 
-| figure | limit of the specification | extracted, over the five corners and the crossing | schematic |
-|---|---|---|---|
-| differential gain, 400 to 960 MHz | 14 dB or more | 18.4 (ff_hot) to 20.8 dB | 19.0 (ff_hot) to 22.0 dB |
-| noise figure at 900 MHz | 5 dB or less | 3.42 to 4.80 dB (ff_hot); 4.08 dB at tt against the 3.5 dB stretch goal | 3.32 to 4.68 dB; 3.97 dB at tt |
-| S11, 400 to 960 MHz | -8 dB or less | -10.2 to -8.58 dB (ss_hot) | -11.3 to -9.60 dB (ss_hot) |
-| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | 14.9 mS (ss_hot) or more | 15.2 mS or more |
-| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 29.0 dB (ss_hot, 20 mismatch samples) or more | not rerun |
-| common-mode loop phase margin | 50 degrees or more | 70.3 (ss_cold) to 78.4 degrees | 71.4 to 79.1 degrees |
-| inverter loop phase margin | 50 degrees or more | 101 degrees (ss_cold_lowres) or more | 101 degrees or more |
-| supply power at typical | 18 mW or less | 12.3 mW | not rerun |
-| common mode within 2 % after enable | 2 us or less | 0.48 to 0.99 us (ss_cold, FC_CYC 15) | not rerun |
-| common mode settled before READY | 0 us or more (own row) | 0.042 us (ss_cold, FC_CYC 0) or more | not rerun |
-| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.030 uA | not rerun |
-| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | 19.8 dB at tt, 18.4 dB (ff_hot) or more | not rerun |
-| IIP3, two tones at typical | -15 dBm or better (stretch) | -4.4 dBm | not rerun |
-| model gain against transistors | within 0.5 dB | not built | |
+The three columns come from these runs, all on the same sources:
+
+- extracted: `signoff run signoff/cusp.toml` in `bash .ci/run` on a clean clone, which simulates
+  the core's capacitance-only extraction (layout/extract.tcl, parallel fingers merged) with the
+  bias and the sequencer on the schematic. Its table says "on the schematic" for every row,
+  although each run's cells.spice holds the project's extraction of the core;
+- schematic: `make schematic-figures` (every bench with `--schematic`, every corner), recorded in
+  results/schematic_figures.txt;
+- model: the model bench of the same signoff run, model/cusp_model.sv with its parameters from the
+  block benches of model/blocks.sp at each corner.
+
+Ranges are over the five corners and the crossing ss_cold_lowres.
+
+| figure | limit of the specification | model | schematic | extracted |
+|---|---|---|---|---|
+| differential gain, 400 to 960 MHz | 14 dB or more | 19.0 to 22.0 dB at 900 MHz | 19.0 (ff_hot) to 22.0 dB | 18.4 (ff_hot) to 20.8 dB |
+| model gain against the schematic | within 0.5 dB | 0.054 to 0.119 dB (ss_cold_lowres) | | |
+| noise figure at 900 MHz | 5 dB or less | 3.32 to 4.68 dB | 3.32 to 4.68 dB (ff_hot) | 3.42 to 4.80 dB (ff_hot) |
+| noise figure at tt (stretch) | 3.5 dB or less | 3.97 dB | 3.97 dB, missed | 4.08 dB, missed |
+| S11, 400 to 960 MHz | -8 dB or less | | -11.3 to -9.60 dB (ss_hot) | -10.2 to -8.58 dB (ss_hot) |
+| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.2 mS or more | 14.9 mS (ss_hot) or more |
+| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 31.5 dB or more, no mismatch | 30.2 dB (ss_cold, 20 samples) or more | 29.0 dB (ss_hot, 20 samples) or more |
+| common-mode loop phase margin | 50 degrees or more | | 71.4 to 79.1 degrees | 70.3 (ss_cold) to 78.4 degrees |
+| inverter loop phase margin | 50 degrees or more | | 101 degrees or more | 101 degrees (ss_cold_lowres) or more |
+| supply power at typical | 18 mW or less | 12.3 mW | 12.3 mW | 12.3 mW |
+| common mode within 2 % after enable | 2 us or less | 0.48 to 0.99 us (from the extracted wake runs) | 0.47 to 0.98 us | 0.48 to 0.99 us (ss_cold, FC_CYC 15) |
+| common mode settled before READY | 0 us or more (own row) | | 0.063 us (ss_hot, FC_CYC 0) or more | 0.042 us (ss_cold, FC_CYC 0) or more |
+| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.021 uA (VDD only) | 0.027 uA | 0.030 uA |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 19.0 dB (ff_hot) or more, 20.6 dB at tt | 18.4 dB (ff_hot) or more, 19.8 dB at tt |
+| IIP3, two tones at typical | -15 dBm or better (stretch) | | | -4.4 dBm |
+| sequencer testbench, failed checks | none | | | 0, RTL and gate netlist in Icarus |
+| sequencer reset test, unknown outputs | none | | | 0, RTL and gate netlist in Icarus |
+| place and route of the sequencer, slow and fast, 5 % derate | no violation, no negative slack | | | 0 violations, setup slack 12.85 ns (ss_cold), hold slack 0.21 ns (ff_cold), `sh flow/run.sh` |
+
+The datasheet (doc/datasheet.rst) gives every figure at each corner, the output balance, the
+wake-up delay against FC_CYC, and the integration notes.
 
 The layout (picture written by `make layout`):
 
@@ -83,14 +96,18 @@ SIGNOFF OPEN, which `make test` accepts; SIGNOFF FAIL or ERROR fails it.
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise, psrr and loops benches on the extracted core at that process, supply and temperature; CORNER is tt, ss, ff or a corner name of signoff/cusp.toml |
 | `make wake CORNER=ff TEMP=85` | wake bench with the sequencer, fc_cyc 0 and 15 |
 | `make iip3` | two-tone sweep from -45 to -20 dBm at typical, recorded in results/iip3_sweep.txt |
-| `make plots` | datasheet curves in doc/ (needs matplotlib) |
+| `make plots` | datasheet curves in doc/ from the run folders of the last `signoff run signoff/cusp.toml` (or `RUN=folder`), and the layout picture; installs matplotlib with pip if it is missing |
 | `make seq` | synthesis of rtl/cusp_seq.sv and its SPICE netlist on the kit's cells |
 | `make test` | everything CI runs |
 | `make layout` | draws the core with layout/core.tcl into build/layout, writes its capacitance-only netlist (layout/extract.tcl) and the picture doc/core_layout.png |
 | `make pex` | `signoff extract signoff/core.toml core`: the LVS match and the sign-off command's own netlist in build/extracted |
 | `make noise-shares CORNER=ss` | the largest noise contributors at 900 MHz, on the schematic core (device names) |
 | `make schematic-figures` | every bench on the schematic core at every corner, into results/schematic_figures.txt |
-| `make model flow` | not built yet; each prints an error |
+| `make model CORNER=ss` | the model bench at that corner (model figures beside the schematic's gain), then the schematic's noise figure and supply rejection there |
+| `make flow` | the stock OpenROAD flow on the sequencer (flow/run.sh) into build/flow: violations, setup and hold slack over four corners |
+| `make seq-sim` | the sequencer testbench on the RTL and the gate netlist (benches/seq.sh) |
+| `make wake-delay` | rewrites model/wake_delay.svh from results/cusp_values.csv |
+| `make pad-figures` | S11 and noise figure with 0.2 pF more at RFIN, every corner, into results/pad_figures.txt |
 
 An unknown corner such as `make sim CORNER=nokit` stops with an error before anything runs.
 
@@ -100,8 +117,11 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 |---|---|
 | circuits/ | one block a file: cg_stage, cs_stage, loads, ff_inv, cmfb, switches, bias; core, lna and cusp instantiate them; lna.spice holds the estimated wires between core and bias |
 | layout/ | core.tcl draws the core with the kit's Magic device generators, extract.tcl writes its simulation netlist, png.py its picture |
-| rtl/ | cusp_seq.sv, its synthesis script and the netlist converter |
-| benches/ | the signoff decks: ac, noise, psrr, loops, wake, pdn, func, iip3, and their fixtures |
+| rtl/ | cusp_seq.sv, its synthesis script and the converter from Yosys JSON to SPICE |
+| model/ | cusp_model.sv, its block benches (blocks.sp), the model bench (bench.py, model_tb.sv) and the wake-up delay table |
+| flow/ | run.sh with the ORFS configuration, constraints and the four-corner timing script |
+| results/ | recorded figures: the extracted signoff run, the schematic runs, the IIP3 sweep and the pad runs |
+| benches/ | the signoff decks: ac, noise, psrr, loops, wake, pdn, func, iip3, the sequencer testbench seq, and their fixtures |
 | signoff/ | cusp.toml (every row, extracted core), core.toml (DRC, LVS and core_gain of the drawn core), their locked limits and the pending list |
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
