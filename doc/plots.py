@@ -73,7 +73,8 @@ def wake(run):
     for fc_cyc in (0, 15):
         data = columns(run, "wake", f"tt_fc_cyc_{fc_cyc}", "wake_wave.txt")
         time = [t * 1e6 for t in data[0]]
-        cm_axes.plot(time, data[1], label=f"FC_CYC {fc_cyc}")
+        cm_axes.plot(time, data[1], color="C0", linestyle="-" if fc_cyc == 0 else ":",
+                     label=f"FC_CYC {fc_cyc}")
         for column, lane in ((2, 2), (3, 1), (4, 0)):
             logic_axes.plot(time, [lane * 1.3 + value / 1.8 for value in data[column]],
                             color=f"C{column}", linestyle="-" if fc_cyc == 0 else ":")
@@ -84,7 +85,7 @@ def wake(run):
     logic_axes.set_yticklabels(["FC", "CLAMP", "READY"])
     logic_axes.set_xlabel("time (us), EN rises at 0.1 us")
     logic_axes.grid(True, linewidth=0.3)
-    figure.suptitle(f"{SOURCE}, bench wake at tt, FC_CYC 0 (solid) and 15 (dotted)", fontsize=9)
+    figure.suptitle("extracted core, bench wake at tt, FC_CYC 0 solid and 15 dotted", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join("doc", "wake.png"), dpi=90)
 

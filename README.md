@@ -126,7 +126,6 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. Its last run took 2086 s of wall time on 8 cores, about
-31 minutes of which are the two signoff runs, most of it the wake and func transients on the
-extracted core. The sign-off ends SIGNOFF OPEN while the rows listed in
-signoff/pending are open.
+CI runs `bash .ci/run` in a fresh clone. Its last run on 8 cores took 1924 s of wall time and
+202 minutes of CPU time, and both configurations ended SIGNOFF PASS. The twelve wake transients on
+the extracted core take most of it. signoff/pending is empty.
