@@ -272,7 +272,7 @@ the five corners.
      - <= 2
      - 0.309 (ff_hot)
      - 0.442
-     - 0.759 (ss_cold, FC_CYC 15)
+     - 0.572 (ss_cold)
      - extracted
    * - model gain against the schematic, 400 to 960 MHz (dB)
      - <= 0.5

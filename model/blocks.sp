@@ -21,7 +21,7 @@ xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 
-* ac shorts for the admittance runs, open until then
+* ac short at the pin for the admittance runs, open until then
 cshortin RFIN 0 1e-18
 
 * test currents into each output, off until the admittance runs
@@ -30,8 +30,6 @@ itestn 0 OUTN dc 0 ac 0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 
 * transconductances at the ready-state operating point
 op
