@@ -431,8 +431,26 @@ Integration notes
   VDD) and stay in saturation with the pin at 0.71 V (tt). The macro opens the pin in power-down.
 * Clock. 32 MHz, CMOS levels. The sequencer counts cycles, so a slower clock lengthens every state
   and a faster one shortens settle. The clock may stop while EN is low.
-* Supply. Supply power is 12.3 mW at tt and 15.2 mW at ff_hot. The charge state draws about 1.3 mA
-  more for 0.25 to 0.72 us.
+* Supply. The charge state draws about 1.3 mA more than the ready state for 0.25 to 0.72 us. The
+  table gives the supply power once settled (extracted, wake bench, FC_CYC 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_cold_lowres
+   * - supply power (mW)
+     - 12.32
+     - 8.96
+     - 10.44
+     - 13.71
+     - 15.17
+     - 8.24
 
 Sequencer implementation
 ------------------------
