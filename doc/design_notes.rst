@@ -60,7 +60,7 @@ after a clock edge and miscounted. The wake and func benches bound the step at 0
 count is right at every corner.
 A later try let the step grow to 0.5 ns between clock edges, which ran the extracted wake bench
 three times faster and agreed within 0.3 ns at tt. At ff_cold with FC_CYC 15 the sequencer
-miscounted again and READY came 2.72 us after EN, so the 0.1 ns bound stays.
+miscounted again and READY came 2.82 us after EN, so the 0.1 ns bound stays.
 
 Clock harmonic in the tone window
 ---------------------------------
