@@ -126,6 +126,8 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. Its last run on 8 cores took 1924 s of wall time and
-202 minutes of CPU time, and both configurations ended SIGNOFF PASS. The twelve wake transients on
-the extracted core take most of it. signoff/pending is empty.
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 1924 s of wall time and 202 minutes
+of CPU time. Held to two cores (`taskset -c 0,1`, which signoff takes as its pool) it took 5685 s.
+Both configurations ended SIGNOFF PASS each time. The eighteen wake transients on the extracted
+core take most of the time, and they need the 0.1 ns step bound (see the design notes).
+signoff/pending is empty.
