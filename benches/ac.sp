@@ -39,9 +39,6 @@ let s11 = db((zin - 50) / (zin + 50))
 let alpha = v(xdut.xcore.INVO) / v(RFIN)
 let alpha_mag = mag(alpha)
 let alpha_deg = 180 / pi * cph(alpha)
-meas ac gain_min_db min gain from=400e6 to=960e6
-meas ac gain_900_db find gain at=900e6
-meas ac s11_max_db max s11 from=400e6 to=960e6
 meas ac alpha_mag_900 find alpha_mag at=900e6
 meas ac alpha_deg_900 find alpha_deg at=900e6
 meas ac gain_3ghz_db find gain at=3e9
@@ -50,15 +47,22 @@ meas ac gain_3ghz_db find gain at=3e9
 let yin = (v(SRC) - v(BOARD)) / 50 / v(RFIN)
 let gin_ms = 1000 * real(yin)
 meas ac gin_min_ms min gin_ms
+wrdata ac_curves.txt gain s11
+
+* band figures on a 10 MHz grid that ends on both band edges
+ac lin 57 400e6 960e6
+let gain = db(v(OUTP) - v(OUTN)) - db(v(RFIN))
+let zin = 50 * v(BOARD) / (v(SRC) - v(BOARD))
+let s11 = db((zin - 50) / (zin + 50))
+meas ac gain_min_db min gain
+meas ac gain_900_db find gain at=900e6
+meas ac s11_max_db max s11
 
 * balance of outp against outn; the ideal is equal and opposite
 let balance = -v(OUTP) / v(OUTN)
-let balance_db = db(balance)
-let balance_deg = 180 / pi * cph(balance)
-meas ac imbalance_400_db find balance_db at=400e6
-meas ac imbalance_900_db find balance_db at=900e6
-meas ac imbalance_400_deg find balance_deg at=400e6
-meas ac imbalance_900_deg find balance_deg at=900e6
-wrdata ac_curves.txt gain s11
+let balance_error_db = abs(db(balance))
+let balance_error_deg = abs(180 / pi * ph(balance))
+meas ac balance_db max balance_error_db
+meas ac balance_deg max balance_error_deg
 .endc
 .end

@@ -30,7 +30,7 @@ let total = onoise_total^2 / 100
 let share_m1 = onoise_total.m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8^2 / total
 let share_m5 = (onoise_total.m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8^2 + onoise_total_r.xdut.xcore.xcg.xrdeg1.rbody^2 + onoise_total_r.xdut.xcore.xcg.xrdeg1.rhead^2 + onoise_total_r.xdut.xcore.xcg.xrdeg2.rbody^2 + onoise_total_r.xdut.xcore.xcg.xrdeg2.rhead^2) / total
 let share_m2 = onoise_total.m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8^2 / total
-let share_m3 = (onoise_total.m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8^2) / total
+let share_m3 = (onoise_total.m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3c.msky130_fd_pr__pfet_01v8^2) / total
 let share_m4 = (onoise_total.m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b.msky130_fd_pr__pfet_01v8^2) / total
 let share_inverter = (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
 let share_sense = (onoise_total_r.xdut.xcore.xcmfb.xrs1.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs1.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rhead^2) / total

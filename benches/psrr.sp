@@ -1,4 +1,4 @@
-cusp psrr: 900 MHz gain over supply-to-differential gain at 1 and 10 MHz
+cusp psrr: 900 MHz gain over supply-to-differential gain at 1 and 10 MHz, and supply gain in band
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/lna.spice
 .include $ROOT/benches/fixture.spice
@@ -31,5 +31,13 @@ let supply_1mhz_db = supply_db[0]
 let supply_10mhz_db = supply_db[1]
 let psrr_min_db = ac1.gain_900_db - vecmax(supply_db)
 print supply_1mhz_db supply_10mhz_db psrr_min_db
+
+* the band, where the clock harmonics of a neighbouring digital core fall
+ac dec 40 1e6 1e9
+let supply_sweep_db = db(v(OUTP) - v(OUTN))
+wrdata psrr_curves.txt supply_sweep_db
+ac lin 57 400e6 960e6
+let supply_band = db(v(OUTP) - v(OUTN))
+meas ac supply_band_db max supply_band
 .endc
 .end

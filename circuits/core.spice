@@ -3,7 +3,7 @@
 .subckt core VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP
 xcg RFIN OUTP VCG VB5 SINK VSS cg_stage
 xcs RFIN OUTN VB2 VSS cs_stage
-xloads VDD OUTP OUTN CMG INVO RFIN loads
+xloads VDD VSS OUTP OUTN CMG INVO RFIN loads
 xinv VDD VSS RFIN INVO INVF INVG VPB ff_inv
 xcmfb VDD VSS OUTP OUTN CMO VTAIL IREF VREP MID TAIL cmfb
 xsw VDD VSS CMO VREP OUTP OUTN ENA FC FCB CLAMP switches

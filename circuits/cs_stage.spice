@@ -1,11 +1,13 @@
 * common-source stage with its ac-coupled gate
 
 .subckt cs_stage RFIN OUTN VB2 VSS
-* coupling 5 pF, about 6x the gate and miller load of m2
-xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=3
+* coupling 8.3 pF, about 10x the gate and miller load of m2; the higher coupling ratio lifts
+* outn's gain to outp's at the cold corners
+xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=5
 
-* gate feed 10 kohm, 3 MHz corner with the coupling cap
-xrcs VB2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2
+* gate feed 6 kohm, 3 MHz corner with the coupling cap; at 10 kohm the gate took so long to
+* settle after enable that the output common mode settled after ready at ss_cold
+xrcs VB2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
 
 * m2 at 4.4 mA for gm2 near 50 mS, twice the cg stage and its noise share below a quarter
 * 2.5 um fingers, because at 10 um the gate resistance times gm was 0.45

@@ -1,14 +1,19 @@
-* pfet loads, each split into a plain and a boosted slice
+* pfet loads, each split into plain and boosted slices, the cg side also into a supply slice
 
-.subckt loads VDD OUTP OUTN CMG INVO RFIN
-* cg side, 1.0 mA in all at the cs side density, boosted slice one fifth to keep the inverter noise down
-* both slices at the same 2.9 um finger so that they interleave in one array
-xm3a OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=87 l=0.15 nf=30 ad=14.36 as=15.2 pd=96.9 ps=103.3
+.subckt loads VDD VSS OUTP OUTN CMG INVO RFIN
+* cg side, 1.0 mA in all, boosted slice one sixth to keep the inverter noise down
+* all three slices at the same 2.9 um finger so that they interleave in one array
+xm3a OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=17.4 l=0.15 nf=6 ad=2.87 as=3.71 pd=19.4 ps=25.8
 xm3b OUTP G3B VDD VDD sky130_fd_pr__pfet_01v8 w=17.4 l=0.15 nf=6 ad=2.87 as=3.71 pd=19.4 ps=25.8
 
-* cs side, 4.4 mA, boosted slice twice the plain one for gm4b near 25 mS
-xm4a OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=60 ad=24.75 as=25.47 pd=169.8 ps=175.4
-xm4b OUTN G4B VDD VDD sky130_fd_pr__pfet_01v8 w=310 l=0.15 nf=124 ad=51.15 as=51.88 pd=350.9 ps=356.5
+* supply slice: its gate is held to vss above 50 MHz, so supply ripple drives outp through it as
+* it drives outn through m4b, and in-band ripple reaches the outputs as common mode
+* 26 of the 32 unboosted fingers, because the ripple that the input pin picks up also lifts outp
+xm3c OUTP G3A VDD VDD sky130_fd_pr__pfet_01v8 w=75.4 l=0.15 nf=26 ad=12.44 as=13.28 pd=84.0 ps=90.4
+
+* cs side, 4.4 mA, boosted slice four fifths so that outn's gain meets outp's at 400 MHz
+xm4a OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=36 ad=14.85 as=15.58 pd=101.9 ps=107.5
+xm4b OUTN G4B VDD VDD sky130_fd_pr__pfet_01v8 w=370 l=0.15 nf=148 ad=61.05 as=61.78 pd=418.8 ps=424.4
 
 * boost couplings 2 pF with 3 kohm gate feeds, high-pass near 25 MHz
 * the feeds sit in an n-well on vdd, so their parasitic follows the supply like the gates
@@ -16,4 +21,15 @@ xcb3 INVO G3B sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
 xrg3 CMG G3B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
 xcb4 RFIN G4B sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
 xrg4 CMG G4B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
+
+* supply slice gate feed, about 6 kohm and 0.5 pF, a corner near the boost high-pass so that
+* the two halves' ripple also tracks below the band
+xrg3a CMG G3A VSS sky130_fd_pr__res_high_po w=0.35 l=6
+xcg3a G3A VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=11.5
+
+* output time constants, equal for the signal: about 0.8 pF on outn and 0.12 pF on outp
+* outn's cap returns to vdd, because outn carries about 1.7 times the supply ripple and a cap
+* to vss would slow its ripple against outp's; outp's returns to vss for the opposite reason
+xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=13
+xcbalp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=10
 .ends loads

@@ -1180,3 +1180,69 @@ Benches not run
   shortest bench of their block. The psrr row is judged with 20 mismatch samples at each
   sign-off corner, and the iip3 row holds at the typical corner only.
 - No bench was run on the extracted core at these crossings.
+
+Crossings of the margin rows
+----------------------------
+
+After the core's margins were added (supply slice, output caps, larger common-source coupling),
+the ac and psrr benches ran once on the extracted core at the crossings that the sign-off
+configuration does not hold, without mismatch, through the scratch configuration above
+(``signoff sim build/crossings/cross.toml BENCH --corner NAME --samples 0``, with ``--at
+vdd=1.62`` for the fast corners at low supply and ``--at cpad=0.2e-12`` for S11 with the pad).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_hot at 1.62 V
+     - ff_hot_highres at 1.62 V
+     - ss_hot_lowres
+     - ff_cold_highres
+   * - gain_min_db
+     - >= 14
+     - 17.54
+     - 18.56
+     - 17.78
+     - 19.95
+   * - s11_max_db
+     - <= -8
+     - -9.10
+     - -9.27
+     - -8.48
+     - -9.59
+   * - s11_max_db with 0.2 pF
+     - <= -8 (own)
+     - -8.49
+     - -8.65
+     - -7.92, missed
+     - -9.02
+   * - balance_db
+     - <= 1 (own)
+     - 0.47
+     - 0.57
+     - 0.98
+     - 0.73
+   * - balance_deg
+     - <= 10 (own)
+     - 6.6
+     - 9.1
+     - 4.9
+     - 9.2
+   * - psrr_min_db
+     - >= 18
+     - 35.2
+     - 34.3
+     - 43.0
+     - 33.3
+   * - supply_band_db
+     - <= -10 (own)
+     - -22.6
+     - -16.8
+     - -12.7
+     - -12.1
+
+S11 with the pad misses at ss_hot_lowres, where the real input conductance falls to 13.8 mS
+beside 2.5 pF of input capacitance. The same run on the core before the margins change gave
+-7.75 dB. The miss is listed in signoff/pending. The supply and balance figures were not run with
+mismatch here.

@@ -6,10 +6,12 @@ CUSP is an inductorless balun LNA hard macro for 400 to 960 MHz on SKY130 at 1.8
 more of differential voltage gain into a passive mixer. A common-gate stage sets the match and a
 common-source stage of about twice its transconductance senses the same input, so the noise and
 distortion of the common-gate device cancel at the differential output. Both pfet loads are split
-into a plain and a boosted slice. A current-fed inverter of gain -2.5 to -3.1 drives the
-common-gate boosted slice and the input drives the common-source boosted slice at unity (double
-feedforward gain boosting). A five-transistor OTA holds the output common mode at 0.8 V. A
-sequencer on sky130_fd_sc_hd, clocked at 32 MHz, wakes the macro and raises READY.
+into a plain and a boosted slice. A current-fed inverter of gain -2.5 (ff_hot) to -3.1 (ss_cold)
+drives the common-gate boosted slice and the input drives the common-source boosted slice at unity
+(double feedforward gain boosting). Most of the common-gate load is a supply slice whose gate is
+held to VSS in band, so supply ripple reaches both outputs alike and stays common mode. A
+five-transistor OTA holds the output common mode at 0.8 V. A sequencer on sky130_fd_sc_hd, clocked
+at 32 MHz, wakes the macro and raises READY.
 
 Figures are marked by their source:
 
@@ -20,9 +22,10 @@ Figures are marked by their source:
 * model: the real-number model (model/cusp_model.sv) with parameters from the block benches of
   model/blocks.sp at the same corner, from the model bench of the same signoff run.
 
-The corners are tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C), ff_cold (ff, 1.98 V,
--40 C) and ff_hot (ff, 1.98 V, 85 C), all with typical resistors and capacitors, and the crossing
-ss_cold_lowres (ss_cold with low resistors and capacitors).
+The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (ss, 1.62 V, -40 C)
+and ss_hot (ss, 1.62 V, 85 C) with high resistors and capacitors, ff_cold (ff, 1.98 V, -40 C) and
+ff_hot (ff, 1.98 V, 85 C) with low resistors and capacitors, and the crossing ss_cold_lowres
+(ss_cold with low resistors and capacitors).
 
 Pins
 ----
@@ -93,25 +96,25 @@ buffer, so power-down needs no clock. After EN rises, a two-flop synchroniser st
      - 1
      - 0
      - 2 cycles
-     - 6.83 mA
+     - 6.82 mA
    * - charge
      - 1
      - 1
      - 0
      - 8 + FC_CYC cycles
-     - 8.11 mA
+     - 8.13 mA
    * - settle
      - 0
      - 1
      - 0
      - 16 cycles
-     - 6.83 mA
+     - 6.82 mA
    * - ready
      - 0
      - 0
      - 1
      - until EN falls
-     - 6.84 mA
+     - 6.83 mA
 
 During charge the bias filters are charged by 5x replicas and the common-mode control is preset to
 a 400 uA replica. The clamp joins OUTP and OUTN until the ready state. The state currents are the
@@ -143,38 +146,38 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - READY margin, FC_CYC 0 (us)
      - READY margin, FC_CYC 15 (us)
    * - tt
-     - 0.634
+     - 0.626
      - 0.853
-     - 0.188
+     - 0.196
      - 0.438
    * - ss_cold
-     - 0.780
-     - 0.986
-     - 0.042
-     - 0.306
+     - 0.776
+     - 0.975
+     - 0.047
+     - 0.316
    * - ss_hot
-     - 0.777
-     - 0.917
-     - 0.045
-     - 0.374
+     - 0.779
+     - 0.912
+     - 0.044
+     - 0.379
    * - ff_cold
-     - 0.486
-     - 0.904
-     - 0.336
+     - 0.478
+     - 0.905
+     - 0.344
      - 0.386
    * - ff_hot
-     - 0.483
-     - 0.918
-     - 0.339
-     - 0.373
+     - 0.478
+     - 0.919
+     - 0.344
+     - 0.372
    * - ss_cold_lowres
-     - 0.703
-     - 0.854
-     - 0.119
-     - 0.437
+     - 0.665
+     - 0.853
+     - 0.157
+     - 0.438
 
 The margin grows by about 18 ns for each extra cycle at the slow corners. FC_CYC 0 gives the
-fastest wake-up, with 42 ns of margin at ss_cold. FC_CYC 4 is the recommended setting: READY comes
+fastest wake-up, with 44 ns of margin at ss_hot. FC_CYC 4 is the recommended setting: READY comes
 about 0.94 us after EN with roughly 110 ns of margin at the slow corners. Values between 0 and 15
 follow the model's straight line between the two simulated ends and were not simulated on
 transistors. The model (model/cusp_model.sv) holds its output invalid for this delay after EN
@@ -185,7 +188,7 @@ Performance
 
 Limits are those of the CUSP specification, except the rows marked as the project's own. Min and
 max are over the five corners and the crossing. The psrr row holds 20 mismatch samples at each of
-the five corners.
+the five corners, and the supply_band row 20 at each corner and the crossing.
 
 .. list-table::
    :header-rows: 1
@@ -198,45 +201,45 @@ the five corners.
      - source
    * - differential gain, least over 400 to 960 MHz (dB)
      - >= 14
-     - 18.41 (ff_hot)
-     - 19.77
-     - 20.80 (ss_cold)
+     - 18.05 (ff_hot)
+     - 19.08
+     - 19.71 (ss_cold)
      - extracted
    * - noise figure at 900 MHz (dB)
      - <= 5
-     - 3.42 (ss_cold)
-     - 4.08
+     - 3.43 (ss_cold)
+     - 4.09
      - 4.80 (ff_hot)
      - extracted
    * - S11, largest over 400 to 960 MHz (dB)
      - <= -8
-     - -10.16 (ff_cold)
-     - -9.22
-     - -8.58 (ss_hot)
+     - -9.70 (ff_cold)
+     - -9.17
+     - -8.86 (ss_cold_lowres)
      - extracted
    * - 900 MHz gain over supply gain at 1 and 10 MHz (dB)
      - >= 18
-     - 28.98 (ss_hot)
-     - 33.10
-     - 39.07 (ff_cold)
+     - 33.79 (ff_hot)
+     - 35.85
+     - 42.88 (ss_hot)
      - extracted, least sample
    * - common-mode loop phase margin (deg)
      - >= 50
-     - 70.3 (ss_cold)
-     - 74.7
-     - 78.4 (ff_hot)
+     - 66.0 (ss_cold)
+     - 71.9
+     - 77.0 (ff_hot)
      - extracted
    * - supply power, enabled and settled (mW)
      - <= 18 at tt
-     - 8.24 (ss_cold_lowres)
-     - 12.32
-     - 15.17 (ff_hot)
+     - 8.22 (ss_cold_lowres)
+     - 12.29
+     - 15.14 (ff_hot)
      - extracted
    * - common mode within 2 % after EN (us)
      - <= 2
-     - 0.483 (ff_hot)
-     - 0.634 / 0.853
-     - 0.986 (ss_cold, FC_CYC 15)
+     - 0.478 (ff_hot)
+     - 0.626 / 0.853
+     - 0.975 (ss_cold, FC_CYC 15)
      - extracted
    * - power-down current, clock stopped (uA)
      - <= 2 at ff_hot
@@ -247,38 +250,38 @@ the five corners.
    * - noise figure at 900 MHz, stretch (dB)
      - <= 3.5 at tt
      - 
-     - 4.08, missed
+     - 4.09, missed
      - 
      - extracted
    * - IIP3, two tones at 900 and 920 MHz, stretch (dBm)
      - >= -15 at tt
      - 
-     - -4.42
+     - -3.63
      - 
      - extracted
    * - whole circuit woken by the sequencer, gain at 900 MHz (dB)
      - >= 14
-     - 18.42 (ff_hot)
-     - 19.77
-     - 20.80 (ss_cold)
+     - 18.12 (ff_hot)
+     - 19.16
+     - 19.82 (ss_cold)
      - extracted
    * - inverter loop phase margin (deg)
      - >= 50
-     - 101.0 (ss_cold_lowres)
-     - 106.0
-     - 110.2 (ff_cold)
+     - 100.7 (ss_cold_lowres)
+     - 105.8
+     - 110.1 (ff_cold)
      - extracted
    * - inverter settled after EN (us)
      - <= 2
-     - 0.309 (ff_hot)
-     - 0.442
-     - 0.572 (ss_cold)
+     - 0.312 (ff_hot)
+     - 0.447 / 0.483
+     - 0.766 (ss_cold, FC_CYC 15)
      - extracted
    * - model gain against the schematic, 400 to 960 MHz (dB)
      - <= 0.5
-     - 0.054 (ff_hot)
-     - 0.077
-     - 0.119 (ss_cold_lowres)
+     - 0.063 (ss_cold)
+     - 0.086
+     - 0.164 (ss_cold_lowres)
      - model and schematic
    * - sequencer testbench, failed checks
      - 0
@@ -300,26 +303,54 @@ the five corners.
      - extracted
    * - READY after settling, project's own (us)
      - >= 0
-     - 0.042 (ss_cold, FC_CYC 0)
-     - 0.188 / 0.438
-     - 0.438 (tt, FC_CYC 15)
+     - 0.044 (ss_hot, FC_CYC 0)
+     - 0.196 / 0.438
+     - 0.438 (ss_cold_lowres, FC_CYC 15)
      - extracted
    * - least real input admittance, 1 MHz to 20 GHz, project's own (mS)
      - > 0
-     - 14.93 (ss_hot)
-     - 16.97
-     - 20.14 (ff_cold)
+     - 14.97 (ss_hot)
+     - 17.04
+     - 20.24 (ff_cold)
+     - extracted
+   * - supply-to-differential gain, largest over 400 to 960 MHz, project's own (dB)
+     - <= -10
+     - -23.90 (ff_hot)
+     - -17.66
+     - -14.93 (ff_cold)
+     - extracted, worst sample
+   * - output amplitude balance, worst over 400 to 960 MHz, project's own (dB)
+     - <= 1
+     - 0.20 (ss_cold_lowres)
+     - 0.29
+     - 0.75 (ss_hot)
+     - extracted
+   * - output phase from antiphase, worst over 400 to 960 MHz, project's own (deg)
+     - <= 10
+     - 5.6 (ss_cold_lowres)
+     - 7.3
+     - 8.1 (ss_cold)
+     - extracted
+   * - S11 with 0.2 pF at RFIN, largest over 400 to 960 MHz, project's own (dB)
+     - <= -8
+     - -9.10 (ff_cold)
+     - -8.58
+     - -8.31 (ss_cold_lowres)
      - extracted
 
-The psrr samples spread by a standard deviation of 0.41 to 0.81 dB about their corner's mean
-(34.6 dB at tt, 30.2 dB at ss_hot). The noise figure is referred to a 290 K source with a
-noiseless source resistor, so it holds at -40 and 85 C. The IIP3 sweep of ``make iip3``
-(results/iip3_sweep.txt) gives -4.2 to -4.6 dBm from -45 to -25 dBm per tone, with a third-order
-slope of 3.0.
+Where two tt figures are given they are for FC_CYC 0 and 15. The psrr samples spread by a standard
+deviation of 0.56 to 1.39 dB about their corner's mean (37.2 dB at tt, 34.5 dB at ff_hot), the
+supply_band samples by 0.85 to 1.59 dB (-20.4 dB at tt, -17.4 dB at ff_cold). The noise figure is
+referred to a 290 K source with a noiseless source resistor, so it holds at -40 and 85 C. The
+IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt, extracted) gives -3.47 to -3.86 dBm from -45
+to -25 dBm per tone, with a third-order slope of 3.04, and -3.08 dBm at -20 dBm.
 
-The schematic core gives 19.02 to 21.98 dB of gain, 3.32 to 4.68 dB of noise figure (3.97 dB at tt)
-and -11.26 to -9.60 dB of S11, so the drawn core costs 0.6 to 1.2 dB of gain, 0.1 dB of noise
-figure and about 1 dB of S11 (results/schematic_figures.txt).
+The schematic core gives 18.85 to 21.14 dB of gain, 3.30 to 4.66 dB of noise figure (3.96 dB at tt)
+and -10.84 to -9.95 dB of S11, so the drawn core costs 0.8 to 1.4 dB of gain, 0.1 dB of noise
+figure and about 1 dB of S11 (results/schematic_figures.txt). The in-band supply match was set on
+the extraction, whose wiring and junctions the schematic only estimates. On the schematic one of
+the 120 supply_band samples reaches -8.6 dB (ss_cold_lowres), so the row holds for the drawn
+core only.
 
 .. list-table:: model and transistors at each corner
    :header-rows: 1
@@ -331,41 +362,41 @@ figure and about 1 dB of S11 (results/schematic_figures.txt).
      - supply rejection, model (dB)
      - supply current, model (mA)
    * - tt
-     - 20.61
-     - 20.68
-     - 3.97
-     - 35.8
-     - 6.84
-   * - ss_cold
-     - 21.98
-     - 22.05
-     - 3.32
-     - 31.8
-     - 5.83
-   * - ss_hot
-     - 21.30
-     - 21.41
-     - 4.43
-     - 31.5
-     - 6.71
-   * - ff_cold
-     - 19.63
-     - 19.61
-     - 3.53
+     - 20.23
+     - 20.30
+     - 3.96
      - 39.2
-     - 6.60
-   * - ff_hot
-     - 19.02
-     - 19.06
-     - 4.68
-     - 37.0
-     - 7.38
-   * - ss_cold_lowres
-     - 20.03
-     - 20.14
+     - 6.83
+   * - ss_cold
+     - 21.28
+     - 21.33
+     - 3.30
+     - 41.3
+     - 5.81
+   * - ss_hot
+     - 20.41
+     - 20.50
+     - 4.41
+     - 41.7
+     - 6.69
+   * - ff_cold
+     - 19.60
+     - 19.58
      - 3.54
-     - 36.4
-     - 5.36
+     - 36.9
+     - 6.59
+   * - ff_hot
+     - 18.89
+     - 18.95
+     - 4.66
+     - 36.3
+     - 7.36
+   * - ss_cold_lowres
+     - 19.78
+     - 19.92
+     - 3.52
+     - 45.0
+     - 5.35
 
 The model's gain is G(f) = (gm1 + gmb1 + gds1 + |a| k3 gm3b) Z1(f) + (k2 gm2 + k4 gm4b) Z2(f),
 with each coupled gate's drive and high-pass corner and each output's load taken from the block
@@ -374,55 +405,61 @@ benches. Its supply rejection is that of the nominal circuit without mismatch.
 Output balance
 --------------
 
-.. list-table:: OUTP against minus OUTN, extracted
+OUTP's time constant is equalised with OUTN's by 0.12 pF from OUTP to VSS and 0.8 pF from OUTN to
+VDD, and the common-source coupling ratio and boosted share bring OUTN's gain up to OUTP's at the
+cold corners. The table gives the worst of OUTP against minus OUTN over 400 to 960 MHz (extracted,
+ac bench, rows balance_db and balance_deg).
+
+.. list-table::
    :header-rows: 1
 
    * - corner
-     - amplitude at 400 MHz (dB)
-     - phase at 400 MHz (deg)
-     - amplitude at 900 MHz (dB)
-     - phase at 900 MHz (deg)
-   * - tt
-     - 0.80
-     - -6.0
-     - -0.01
-     - -17.3
-   * - ss_cold
-     - 1.08
-     - -8.6
-     - -0.05
-     - -20.2
-   * - ss_hot
-     - 0.34
-     - -8.5
-     - -0.90
-     - -20.3
-   * - ff_cold
-     - 1.39
-     - -4.0
-     - 0.95
-     - -13.9
-   * - ff_hot
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss_cold_lowres
+   * - amplitude (dB)
+     - 0.29
      - 0.58
-     - -3.7
-     - 0.03
-     - -14.6
-   * - ss_cold_lowres
-     - 0.58
-     - -3.5
-     - -0.11
-     - -14.9
+     - 0.75
+     - 0.75
+     - 0.38
+     - 0.20
+   * - phase from antiphase (deg)
+     - 7.3
+     - 8.1
+     - 7.4
+     - 6.9
+     - 6.6
+     - 5.6
 
-The phase error grows with frequency because the common-source path carries the input coupling and
-Miller load of M2. A passive mixer driven differentially takes it as a small loss of conversion
-gain.
+The amplitude difference is largest in the lower half of the band and the phase error at its top,
+where the inverter's delay on the common-gate boost path is left.
+
+Supply rejection in band
+------------------------
+
+Above the 30 MHz boost high-pass the boosted gates follow the input and the inverter, not VDD, so
+supply ripple becomes source-gate ripple on M4b and reaches OUTN at about 1.7 times. The supply
+slice of the common-gate load (M3c, 26 of its 38 fingers) has its gate held to VSS above about
+50 MHz, so the same ripple reaches OUTP alike, and it leaves the core as common mode. The curve
+below is the supply-to-differential gain of the 20 mismatch samples at three corners (extracted,
+psrr bench). Over 400 to 960 MHz it stays at -14.9 dB or less at every corner, so the 900 MHz
+gain stands 33 dB or more above it. Below the band, where the coupled gates' high-pass corners
+lie, it rises to -9.4 dB near 67 MHz (ff_cold), which no row bounds. At 1 and 10 MHz the 900 MHz
+gain stands 33.8 dB or more above it (psrr row).
+
+.. image:: supply.png
 
 Integration notes
 -----------------
 
-* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN (``make pad-figures``,
-  results/pad_figures.txt, extracted) S11 is -9.51 to -8.01 dB (ss_hot) and the noise figure 3.47
-  to 4.86 dB (ff_hot), 4.14 dB at tt. The pad and its ESD must therefore add 0.2 pF or less.
+* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -9.10 to -8.31 dB
+  (ss_cold_lowres), which the project's row s11_pad holds at -8 dB or less at every corner, and the
+  noise figure is 3.48 to 4.87 dB (ff_hot), 4.16 dB at tt (``make pad-figures``,
+  results/pad_figures.txt, extracted). The pad and its ESD must therefore add 0.2 pF or less.
 * Output common mode. OUTP and OUTN sit at 0.8 V at tt and 0.60 to 0.88 V over the corners and
   the crossing (extracted, wake bench), since the reference is the bias current in res_high_po. The
   benches' mixer switches have gate and source at 0 V and draw no DC current. A mixer biased
@@ -445,12 +482,12 @@ Integration notes
      - ff_hot
      - ss_cold_lowres
    * - supply power (mW)
-     - 12.32
-     - 8.96
-     - 10.44
-     - 13.71
-     - 15.17
-     - 8.24
+     - 12.29
+     - 8.94
+     - 10.41
+     - 13.68
+     - 15.14
+     - 8.22
 
 Sequencer implementation
 ------------------------

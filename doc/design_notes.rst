@@ -196,3 +196,81 @@ benches. The fault was moved to the common-source mirror output in the bias, ent
 instead of 0.5. In the model bench at tt (schematic, by hand in a copy) gm2 fell from 54 to 6.6 mS,
 the gain to 10.5 dB, S11 to -2.3 dB and the noise figure rose to 5.4 dB. A first try at a tenth of
 the width put the fingers at 0.4 um, under the kit's least bin, and only halved gm2.
+
+The following notes come from the work on the core's margins. Their figures are from ``signoff
+sim signoff/cusp.toml`` runs of the benches named, on the extracted core with trial devices added
+to its netlist and to the schematic, unless a note names the drawn layout.
+
+In-band supply ripple reached the outputs unequally
+---------------------------------------------------
+Above the 30 MHz boost high-pass the boosted gates follow RFIN and INVO, not VDD, so the supply
+reached OUTN through M4b at about 1.8 times and OUTP through M3b at about 0.3 times. A psrr run
+swept to 1 GHz gave -2.1 to +2.0 dB of supply-to-differential gain over 400 to 960 MHz. Referring
+the whole plain slice of the common-gate load to VSS at RF (3 kohm from CMG, 2 pF to VSS) overshot,
+with 2.1 times on OUTP against 1.5 times on OUTN at tt and 400 MHz. Two thirds of it gave -13.9 to
+-27.4 dB. The supply slice now holds 26 of the 32 unboosted fingers.
+
+A balance cap to VSS undid the supply match
+-------------------------------------------
+0.52 pF from OUTN to VSS equalised the output time constants and brought the phase error from
+21 to 7 degrees, but the in-band supply gain rose from -13.9 to -7.0 dB at ss_cold. OUTN carries
+about 1.7 times the supply ripple, so a cap to VSS loads its ripple 1.7 times as hard as its
+signal. Returned to VDD the same cap loads the ripple only 0.7 times as hard, which gave -10.5 dB.
+
+The supply residual rose with frequency
+---------------------------------------
+With the balance cap to VDD the 20 mismatch samples at ss_cold still reached -9.4 dB. The input
+pin picks up 0.05 to 0.09 times the supply from 400 to 960 MHz (ss_cold), and the signal gain
+carries that to the differential output, so OUTN's ripple fell faster with frequency than OUTP's
+and the samples with the highest gain missed. Doubling the bias replicas of M5 and M2, or the
+pfet mirror, did not narrow the spread and was not kept. 0.12 pF from OUTP to VSS, with the OUTN
+cap grown to 0.8 pF to keep the phase balance, made both ripples fall alike. The worst sample over
+the five corners and the crossing went to -12.1 dB.
+
+Supply slice gate cap
+---------------------
+With 2 pF on the supply slice's gate the 10 MHz supply gain rose from -15 to -5 dB at tt, because
+that gate's corner (26 MHz) sat lower than M4b's. With 1 pF the two corners lie close and the
+10 MHz figure fell to -23 dB; psrr went from 30 to 36 dB or more. The drawn gate takes 0.5 pF with
+about 6 kohm, since only a 14 um band above the common-gate load was free.
+
+Output amplitude balance at the cold corners
+--------------------------------------------
+With the balance caps in, OUTP was 1.6 dB above OUTN at 400 to 550 MHz at ff_cold. The common-source
+coupling from 5 to 8.3 pF raised the gate's coupling ratio and took 0.4 dB off, and the boosted share
+of the common-source load from 310 to 370 um another 0.2 dB, for 0.75 dB at most. Cutting the
+common-gate boost by one finger, with the coupling left at 5 pF, left 0.99 dB.
+
+Common mode settled after READY
+-------------------------------
+With the 8.3 pF coupling and the 10 kohm gate feed of M2, the common mode settled 72 ns after READY
+at ss_cold with FC_CYC 0 (wake), because the gate's time constant had grown from 58 to 91 ns. The
+feed is now 6 kohm, and the margin is 47 ns at ss_cold and 44 ns at ss_hot.
+
+Two-finger cells in the common-gate load
+----------------------------------------
+With the plain slice drawn as two cells of two fingers, the extraction put the whole OUTP diffusion
+of the array (18 um2) on the merged plain device, which carries M=4, and the phase error rose from
+7.3 to 10.2 degrees at tt. The plain cells keep three fingers and the supply slice two cells of 13,
+so the array has 32 unboosted fingers instead of 30. The merged netlist then gives every finger its
+own diffusion again.
+
+Band edges missed by the sweep
+------------------------------
+The band figures were read on a sweep of 40 points a decade, whose last point below 960 MHz is
+944 MHz, so a worst value at the upper band edge was read short. The ac and psrr benches now read
+the band on a 10 MHz grid from 400 to 960 MHz, and the balance test's stand-in showed the
+difference (12.05 against 12.19 degrees).
+
+Caps beside the gate lines
+--------------------------
+The first placement put the two caps above the common-gate load 1.1 um from its gate line, under
+the kit's 1.2 um from a bottom plate to other metal3 and 1.34 um from a MIM to it. They were moved
+up, and the gate cap shortened to 11.5 um.
+
+Supply match on the schematic
+-----------------------------
+The supply slice's share and the output caps were set on the extracted core. On the schematic
+core (``make schematic-figures``) one of the 120 supply_band samples reached -8.6 dB, at
+ss_cold_lowres, while the extraction gives -14.9 dB or less. The match rests on the output
+junction and wiring capacitance, which the schematic carries only as device estimates.

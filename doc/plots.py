@@ -1,5 +1,6 @@
 """Datasheet curves from the run folders of a recorded signoff run of signoff/cusp.toml."""
 
+import glob
 import os
 import sys
 
@@ -40,6 +41,12 @@ def band(axes, limit, label):
     axes.legend(fontsize=8)
 
 
+def finish(figure, title, name):
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join("doc", name), dpi=90)
+
+
 def gain_and_match(run):
     figure, (gain_axes, s11_axes) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for corner in CORNERS:
@@ -51,9 +58,7 @@ def gain_and_match(run):
     band(s11_axes, -8, "S11 (dB)")
     gain_axes.set_xscale("log")
     s11_axes.set_xlabel("frequency (GHz)")
-    figure.suptitle(f"{SOURCE}, bench ac", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join("doc", "gain_s11.png"), dpi=90)
+    finish(figure, f"{SOURCE}, bench ac", "gain_s11.png")
 
 
 def noise(run):
@@ -63,9 +68,23 @@ def noise(run):
         axes.plot([f / 1e9 for f in data[0]], data[1], label=corner)
     band(axes, 5, "noise figure (dB)")
     axes.set_xlabel("frequency (GHz)")
-    figure.suptitle(f"{SOURCE}, bench noise, 290 K source", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join("doc", "noise_figure.png"), dpi=90)
+    finish(figure, f"{SOURCE}, bench noise, 290 K source", "noise_figure.png")
+
+
+def supply(run):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for number, corner in enumerate(("tt", "ss_hot", "ff_cold")):
+        cases = sorted(glob.glob(os.path.join(run, "spec", "psrr", f"{corner}_sample_*")))
+        if not cases:
+            sys.exit(f"plots.py: error: no psrr mismatch runs at {corner} in {run}")
+        for k, case in enumerate(cases):
+            data = columns(run, "psrr", os.path.basename(case), "psrr_curves.txt")
+            axes.plot([f / 1e9 for f in data[0]], data[1], color=f"C{number}", linewidth=0.5,
+                      label=f"{corner}, {len(cases)} samples" if k == 0 else None)
+    band(axes, -10, "supply to differential (dB)")
+    axes.set_xscale("log")
+    axes.set_xlabel("frequency (GHz)")
+    finish(figure, f"{SOURCE}, bench psrr, mismatch samples", "supply.png")
 
 
 def wake(run):
@@ -85,15 +104,14 @@ def wake(run):
     logic_axes.set_yticklabels(["FC", "CLAMP", "READY"])
     logic_axes.set_xlabel("time (us), EN rises at 0.1 us")
     logic_axes.grid(True, linewidth=0.3)
-    figure.suptitle("extracted core, bench wake at tt, FC_CYC 0 solid and 15 dotted", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join("doc", "wake.png"), dpi=90)
+    finish(figure, "extracted core, bench wake at tt, FC_CYC 0 solid and 15 dotted", "wake.png")
 
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "cusp")
     gain_and_match(run)
     noise(run)
+    supply(run)
     wake(run)
 
 

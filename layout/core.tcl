@@ -264,8 +264,8 @@ proc rf_rows {xmid} {
     set y3 [expr {$y1 + 8.3}]
 
     # cs load: plain and boosted slices interleaved, mirrored about the centre
-    set a {pfet_01v8 x 37.5 0.15 15 CMG}
-    set b {pfet_01v8 x 77.5 0.15 31 G4B}
+    set a {pfet_01v8 x 22.5 0.15 9 CMG}
+    set b {pfet_01v8 x 92.5 0.15 37 G4B}
     set items {}
     set k 0
     foreach kind {a b a b b a b a} {
@@ -311,24 +311,27 @@ proc rf_rows {xmid} {
     dict set net rfin_high [bars_to_m4 $m1 even]
     dict set net outp_low [bars_to_m4 $m1 odd]
 
-    # cg load, drains facing the cg stage below
-    set a {pfet_01v8 x 14.5 0.15 5 CMG}
-    set a2 {pfet_01v8 x 29 0.15 10 CMG}
+    # cg load, drains facing the cg stage below: plain, boosted and supply slices
+    set a {pfet_01v8 x 8.7 0.15 3 CMG}
+    set c {pfet_01v8 x 37.7 0.15 13 G3A}
     set b {pfet_01v8 x 5.8 0.15 2 G3B}
     set items {}
     set k 0
-    foreach kind {a b a2 b a2 b a} {
+    foreach kind {a b c b c b a} {
         incr k
         set item [set $kind]
         lset item 1 m3$kind$k
         lappend items $item
     }
-    set m3 [row $xmid $y3 1 $items]
+    # half a micron right, clear of the g3b riser at its left end
+    set m3 [row [expr {$xmid + 0.5}] $y3 1 $items]
     set ry3 [dict get [lindex $m3 0] ry]
     foreach side {1 -1} {
         tabs_to_line $m3 CMG [expr {$y3 + $side * ($ry3 + 1.0)}] $side
         tabs_to_line $m3 G3B [expr {$y3 + $side * ($ry3 + 2.0)}] $side
     }
+    # no room for a third line between the cg rows, so the supply slice takes its gate on top
+    tabs_to_line $m3 G3A [expr {$y3 + $ry3 + 3.0}] 1
     bars_to_ring $m3 even 1
     dict set net outp_high [bars_to_m4 $m3 odd]
 
@@ -466,22 +469,25 @@ proc rf_wires {} {
     hwire metal3 $rx [expr {$cmg_x + 0.25}] $top 0.5
     stack23 $cmg_x $top
     set ring [expr {$yr - 11.8 / 2.0 - 2.655}]
-    vwire metal1 127.1 [expr {$y3 + 2.28}] [expr {$ring + 0.115}] 0.23
+    vwire metal1 126.4 [expr {$y3 + 2.28}] [expr {$ring + 0.115}] 0.23
 
     # cs gate feed and coupling
-    lassign [res 1p41 rcs 45.0 30.2 42.2] rx top bottom
+    lassign [res 1p41 rcs 45.0 38.8 25.0] rx top bottom
     stack23 $rx $top
     vwire metal3 $rx $top $y2 0.5
     hwire metal3 33.0 80.5 $y2 0.5
     vwire metal2 $rx 0 $bottom 0.28
     dict set pins VB2 [list metal2 [expr {$rx - 0.14}] 0 [expr {$rx + 0.14}] 1.0]
     set ccs [mim ccs 20.0 66.6 30 27.78 3]
+    # two more units below, their bottom-plate strip joined end to end with the upper column's
+    mim ccs2 20.0 -6.85 30 27.78 2
+    rect metal4 4.07 21.5 4.59 24.0
     rect metal3 33.0 [expr {$y2 - 0.25}] 35.75 [expr {$y2 + 0.25}]
 
     # boosted coupling of the cs load and the inverter input coupling, above it
     set cb4 [mim cb4 20.0 131.0 30 16.5 2]
     set cin [mim cin 20.0 168.5 30 16.5 2]
-    vwire metal4 15.0 $yin 180.0 1.2
+    vwire metal4 15.0 -35.0 180.0 1.2
     set ycb4 [expr {131.0 - 5.0}]
     hwire metal3 34.0 38.2 $ycb4 0.5
     stack23 38.0 $ycb4
@@ -494,6 +500,43 @@ proc rf_wires {} {
     vwire metal3 98.65 [expr {$y3 - 4.53}] 100.25 0.5
     hwire metal3 95.5 98.9 100.0 0.5
     dict set net cb3 $cb3
+
+    # supply slice gate line on top of the cg load, over the rg3 feed on metal4
+    set yg3a [expr {$y3 + 5.28}]
+    set tab [lindex [dict get $dev m3c3 tabx] 0]
+    hwire metal3 [expr {$tab - 0.25}] 124.6 $yg3a 0.5
+    stack34 124.6 $yg3a
+    hwire metal4 124.6 131.0 $yg3a 0.5
+    stack34 131.0 $yg3a
+    hwire metal3 131.0 164.55 $yg3a 0.5
+
+    # outp's time-constant cap and the supply slice gate cap above the cg load, bottom plates
+    # strapped to a vss drop from the cg stage ring
+    set cbalp [mim cbalp 133.5 90.5 6 10 1 0]
+    vwire metal4 133.0 $yop [expr {[lindex $cbalp 1] + 1.0}] 0.5
+    set cg3a [mim cg3a 150.8 91.3 20 11.5 1 0]
+    stack34 150.0 $yg3a
+    vwire metal4 150.0 $yg3a [expr {[lindex $cg3a 1] + 1.0}] 0.5
+    lassign [dict get $net row_m1] xa y xb ry
+    set ring [expr {$y + $ry}]
+    hwire metal1 [expr {$xb - 0.3}] 138.81 $ring 0.23
+    rect metal1 138.49 [expr {$ring - 0.13}] 138.81 [expr {$ring + 0.13}]
+    via via1 138.65 $ring
+    vwire metal2 138.65 [expr {$ring - 0.16}] 90.5 0.28
+    stack23 138.65 90.5
+    rect metal3 137.2 90.25 140.1 90.75
+
+    # supply slice gate feed from the cmg line above
+    lassign [res 0p35 rg3a 164.3 95.1 6] rx top bottom
+    stack23 $rx $top
+    vwire metal2 $rx $yg3a $bottom 0.28
+    stack23 $rx $yg3a
+
+    # outn's time-constant cap below the cs load, top plate up to the outn bus, bottom plate
+    # down to the vdd bus
+    set cbaln [mim cbaln 150.0 35.0 30 13 1 0]
+    vwire metal4 150.0 [expr {[lindex $cbaln 3] - 1.0}] $yon 0.5
+    vwire metal4 165.67 5.5 30.0 0.5
 
     # outer rf pins
     dict set pins RFIN [list metal4 9.5 [expr {$yin - 0.3}] 11.5 [expr {$yin + 0.3}]]

@@ -30,6 +30,7 @@ print @m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xcg.xm5.m
 print @m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xcs.xm2.msky130_fd_pr__nfet_01v8[id]
 print @m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8[id]
+print @m.xdut.xcore.xloads.xm3c.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcore.xloads.xm3c.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xcore.xloads.xm4b.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xcore.xloads.xm4b.msky130_fd_pr__pfet_01v8[id]
 print @m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt[gm]

@@ -111,5 +111,43 @@ class NoiseFigure(unittest.TestCase):
             self.assertAlmostEqual(values["nf_db"], 10 * math.log10(1 + excess * share), delta=0.02)
 
 
+class OutputBalance(unittest.TestCase):
+    def expected(self, ratio, taup, taun):
+        worst_db = worst_deg = 0.0
+        for k in range(2001):
+            w = 2 * math.pi * (400e6 + k * 560e6 / 2000)
+            db = 20 * math.log10(ratio) + 10 * math.log10((1 + (w * taun) ** 2) / (1 + (w * taup) ** 2))
+            deg = math.degrees(math.atan(w * taun) - math.atan(w * taup))
+            worst_db, worst_deg = max(worst_db, abs(db)), max(worst_deg, abs(deg))
+        return worst_db, worst_deg
+
+    def test_both_orders(self):
+        # outp larger and slower, then outn larger and slower
+        for ratio, taup, taun in ((1.2, 80e-12, 40e-12), (1 / 1.2, 40e-12, 80e-12), (1.05, 40e-12, 40e-12)):
+            values = run_bench("ac", "ac_standin.spice", standin_ratio=ratio,
+                               standin_taup=taup, standin_taun=taun)
+            worst_db, worst_deg = self.expected(ratio, taup, taun)
+            self.assertAlmostEqual(values["balance_db"], worst_db, delta=0.02)
+            self.assertAlmostEqual(values["balance_deg"], worst_deg, delta=0.1)
+
+
+class SupplyInBand(unittest.TestCase):
+    def expected(self, gain, corner, kind):
+        worst = -1e9
+        for k in range(2001):
+            x = (400e6 + k * 560e6 / 2000) / corner
+            shape = x / math.hypot(1, x) if kind else 1 / math.hypot(1, x)
+            worst = max(worst, 20 * math.log10(gain * shape))
+        return worst
+
+    def test_worst_at_either_band_edge(self):
+        # a low-pass is worst at 400 MHz, a high-pass at 960 MHz
+        for gain, corner, kind in ((0.5, 500e6, 0), (0.2, 2e9, 1), (0.05, 2e9, 0)):
+            values = run_bench("psrr", "psrr_standin.spice", standin_gain=gain,
+                               standin_corner=corner, standin_kind=kind)
+            self.assertAlmostEqual(values["supply_band_db"], self.expected(gain, corner, kind), delta=0.05)
+            self.assertAlmostEqual(values["gain_900_db"], 20 * math.log10(10), delta=0.01)
+
+
 if __name__ == "__main__":
     unittest.main()

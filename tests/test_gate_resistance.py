@@ -14,6 +14,7 @@ RF_DEVICES = [
     ("cs_stage", "xm2", "xcs.xm2.msky130_fd_pr__nfet_01v8"),
     ("loads", "xm3a", "xloads.xm3a.msky130_fd_pr__pfet_01v8"),
     ("loads", "xm3b", "xloads.xm3b.msky130_fd_pr__pfet_01v8"),
+    ("loads", "xm3c", "xloads.xm3c.msky130_fd_pr__pfet_01v8"),
     ("loads", "xm4a", "xloads.xm4a.msky130_fd_pr__pfet_01v8"),
     ("loads", "xm4b", "xloads.xm4b.msky130_fd_pr__pfet_01v8"),
     ("ff_inv", "xmn", "xinv.xmn.msky130_fd_pr__nfet_01v8_lvt"),

@@ -6,8 +6,11 @@ off chip, and drives a passive mixer differentially. A common-gate stage (M1) se
 common-source stage (M2) of about twice its transconductance senses the same input, so the noise
 and distortion of M1 cancel in the differential output. Both loads are pfet_01v8 current sources.
 Each is split into a plain slice and a boosted slice, driven in double feedforward: a
-current-fed inverter of gain -2.7 to -3.5 drives the common-gate boosted slice, and the input
-drives the common-source boosted slice at unity. A five-transistor OTA holds the output common
+current-fed inverter of gain -2.5 (ff_hot) to -3.1 (ss_cold), as the extracted ac runs of the
+signoff run print it, drives the common-gate boosted slice, and the input drives the common-source
+boosted slice at unity. Most of the common-gate load is a supply slice (M3c) whose gate is held
+to VSS in band, so supply ripple reaches OUTP as it reaches OUTN through the common-source boosted
+slice, and leaves as common mode. A five-transistor OTA holds the output common
 mode at 0.8 V made from the bias current in res_high_po. A wake-up sequencer on sky130_fd_sc_hd,
 clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
 
@@ -15,6 +18,7 @@ clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
                                    VDD
             +------------+---------+---------+------------+
     CMG --| M3a  G3B --| M3b             M4b |-- G4B  M4a |-- CMG
+    G3A --| M3c (supply slice)
             +-----+------+                   +------+-----+
                   |                                 |
     OUTP ---------+---- Rs1 ---+--- Rs2 ------------+--------- OUTN
@@ -28,6 +32,7 @@ clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
     RFIN -> Cin -> inverter (lvt, 0.9 mA fed) -> Cb3 -> G3B   CMG -> Rg3 -> G3B
     RFIN ----------------------------------------> Cb4 -> G4B     CMG -> Rg4 -> G4B
     RFIN ----------------------------------------> Ccs -> G2      VB2 -> Rcs -> G2
+    CMG -> Rg3a -> G3A, Cg3a to VSS        OUTP: 0.12 pF to VSS   OUTN: 0.8 pF to VDD
     20 uA x 40 kohm (res_high_po) = Vref -> OTA -> CMO = CMG (20 pF to VDD)
     EN -> kit buffer -> power-down switches;  CLK, FC_CYC -> cusp_seq -> FC, CLAMP, READY
 ```
@@ -53,24 +58,32 @@ Ranges are over the five corners and the crossing ss_cold_lowres.
 
 | figure | limit of the specification | model | schematic | extracted |
 |---|---|---|---|---|
-| differential gain, 400 to 960 MHz | 14 dB or more | 19.0 to 22.0 dB at 900 MHz | 19.0 (ff_hot) to 22.0 dB | 18.4 (ff_hot) to 20.8 dB |
-| model gain against the schematic | within 0.5 dB | 0.054 to 0.119 dB (ss_cold_lowres) | | |
-| noise figure at 900 MHz | 5 dB or less | 3.32 to 4.68 dB | 3.32 to 4.68 dB (ff_hot) | 3.42 to 4.80 dB (ff_hot) |
-| noise figure at tt (stretch) | 3.5 dB or less | 3.97 dB | 3.97 dB, missed | 4.08 dB, missed |
-| S11, 400 to 960 MHz | -8 dB or less | | -11.3 to -9.60 dB (ss_hot) | -10.2 to -8.58 dB (ss_hot) |
-| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.2 mS or more | 14.9 mS (ss_hot) or more |
-| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 31.5 dB or more, no mismatch | 30.2 dB (ss_cold, 20 samples) or more | 29.0 dB (ss_hot, 20 samples) or more |
-| common-mode loop phase margin | 50 degrees or more | | 71.4 to 79.1 degrees | 70.3 (ss_cold) to 78.4 degrees |
+| differential gain, 400 to 960 MHz | 14 dB or more | 18.9 to 21.3 dB at 900 MHz | 18.8 (ff_hot) to 21.1 dB | 18.1 (ff_hot) to 19.7 dB |
+| model gain against the schematic | within 0.5 dB | 0.063 to 0.164 dB (ss_cold_lowres) | | |
+| noise figure at 900 MHz | 5 dB or less | 3.30 to 4.66 dB | 3.30 to 4.66 dB (ff_hot) | 3.43 to 4.80 dB (ff_hot) |
+| noise figure at tt (stretch) | 3.5 dB or less | 3.96 dB | 3.96 dB, missed | 4.09 dB, missed |
+| S11, 400 to 960 MHz | -8 dB or less | | -10.8 to -9.95 dB (ss_cold_lowres) | -9.70 to -8.86 dB (ss_cold_lowres) |
+| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.29 dB (ss_cold_lowres) or less | -8.31 dB (ss_cold_lowres) or less |
+| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.3 mS (ss_hot) or more | 15.0 mS (ss_hot) or more |
+| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.3 dB or more, no mismatch | 35.1 dB (ff_hot, 20 samples) or more | 33.8 dB (ff_hot, 20 samples) or more |
+| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -8.6 dB (ss_cold_lowres, 1 of 120 samples over -10 dB) | @@BAND@@ |
+| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 0.80 dB (ff_cold) or less | 0.75 dB (ss_hot) or less |
+| output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 5.0 degrees (ss_cold_lowres) or less | 8.1 degrees (ss_cold) or less |
+| common-mode loop phase margin | 50 degrees or more | | 67.2 to 77.8 degrees | 66.0 (ss_cold) to 77.0 degrees |
 | inverter loop phase margin | 50 degrees or more | | 101 degrees or more | 101 degrees (ss_cold_lowres) or more |
 | supply power at typical | 18 mW or less | 12.3 mW | 12.3 mW | 12.3 mW |
-| common mode within 2 % after enable | 2 us or less | 0.48 to 0.99 us (from the extracted wake runs) | 0.47 to 0.98 us | 0.48 to 0.99 us (ss_cold, FC_CYC 15) |
-| common mode settled before READY | 0 us or more (own row) | | 0.063 us (ss_hot, FC_CYC 0) or more | 0.042 us (ss_cold, FC_CYC 0) or more |
+| common mode within 2 % after enable | 2 us or less | 0.48 to 0.98 us (from the extracted wake runs) | 0.46 to 0.97 us | 0.48 to 0.98 us (ss_cold, FC_CYC 15) |
+| common mode settled before READY | 0 us or more (own row) | | 0.061 us (ss_hot, FC_CYC 0) or more | 0.044 us (ss_hot, FC_CYC 0) or more |
 | power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.021 uA (VDD only) | 0.027 uA | 0.030 uA |
-| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 19.0 dB (ff_hot) or more, 20.6 dB at tt | 18.4 dB (ff_hot) or more, 19.8 dB at tt |
-| IIP3, two tones at typical | -15 dBm or better (stretch) | | | -4.4 dBm |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.9 dB (ff_hot) or more, 20.2 dB at tt | 18.1 dB (ff_hot) or more, 19.2 dB at tt |
+| IIP3, two tones at typical | -15 dBm or better (stretch) | | | -3.6 dBm |
 | sequencer testbench, failed checks | none | | | 0, RTL and gate netlist in Icarus |
 | sequencer reset test, unknown outputs | none | | | 0, RTL and gate netlist in Icarus |
 | place and route of the sequencer, slow and fast, 5 % derate | no violation, no negative slack | | | 0 violations, setup slack 12.85 ns (ss_cold), hold slack 0.21 ns (ff_cold), `sh flow/run.sh` |
+
+The rows marked as the project's own are not limits of the specification. The supply match was set
+on the extraction, so on the schematic one supply_band sample misses (see the design notes); the
+row judges the drawn core.
 
 The datasheet (doc/datasheet.rst) gives every figure at each corner, the output balance, the
 wake-up delay against FC_CYC, and the integration notes.
