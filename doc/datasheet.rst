@@ -317,7 +317,7 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - <= -10
      - -23.90 (ff_hot)
      - -17.66
-     - -14.93 (ff_cold)
+     - -12.00 (ss_cold_lowres)
      - extracted, worst sample
    * - output amplitude balance, worst over 400 to 960 MHz, project's own (dB)
      - <= 1
@@ -340,7 +340,7 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
 
 Where two tt figures are given they are for FC_CYC 0 and 15. The psrr samples spread by a standard
 deviation of 0.56 to 1.39 dB about their corner's mean (37.2 dB at tt, 34.5 dB at ff_hot), the
-supply_band samples by 0.85 to 1.59 dB (-20.4 dB at tt, -17.4 dB at ff_cold). The noise figure is
+supply_band samples by 0.85 to 1.59 dB (-20.4 dB at tt, -14.9 dB at ss_cold_lowres). The noise figure is
 referred to a 290 K source with a noiseless source resistor, so it holds at -40 and 85 C. The
 IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt, extracted) gives -3.47 to -3.86 dBm from -45
 to -25 dBm per tone, with a third-order slope of 3.04, and -3.08 dBm at -20 dBm.
@@ -446,8 +446,9 @@ supply ripple becomes source-gate ripple on M4b and reaches OUTN at about 1.7 ti
 slice of the common-gate load (M3c, 26 of its 38 fingers) has its gate held to VSS above about
 50 MHz, so the same ripple reaches OUTP alike, and it leaves the core as common mode. The curve
 below is the supply-to-differential gain of the 20 mismatch samples at three corners (extracted,
-psrr bench). Over 400 to 960 MHz it stays at -14.9 dB or less at every corner, so the 900 MHz
-gain stands 33 dB or more above it. Below the band, where the coupled gates' high-pass corners
+psrr bench). Over 400 to 960 MHz it stays at -14.9 dB or less at the five corners and at
+-12.0 dB or less at the crossing ss_cold_lowres, so the 900 MHz gain stands 29.8 dB or more above
+it. Below the band, where the coupled gates' high-pass corners
 lie, it rises to -9.4 dB near 67 MHz (ff_cold), which no row bounds. At 1 and 10 MHz the 900 MHz
 gain stands 33.8 dB or more above it (psrr row).
 
@@ -526,8 +527,8 @@ since FC_CYC is set before EN rises and EN's release is synchronised.
 Curves
 ------
 
-``make plots`` writes these from the run folders of the last ``signoff run signoff/cusp.toml``
-(extracted core).
+``make plots`` writes these, and the supply curve shown with the supply rejection above, from the
+run folders of the last ``signoff run signoff/cusp.toml`` (extracted core).
 
 .. image:: gain_s11.png
 

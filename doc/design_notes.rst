@@ -225,7 +225,7 @@ carries that to the differential output, so OUTN's ripple fell faster with frequ
 and the samples with the highest gain missed. Doubling the bias replicas of M5 and M2, or the
 pfet mirror, did not narrow the spread and was not kept. 0.12 pF from OUTP to VSS, with the OUTN
 cap grown to 0.8 pF to keep the phase balance, made both ripples fall alike. The worst sample over
-the five corners and the crossing went to -12.1 dB.
+the five corners and the crossing went to -12.0 dB (ss_cold_lowres, drawn layout, clean-clone run).
 
 Supply slice gate cap
 ---------------------
@@ -272,5 +272,5 @@ Supply match on the schematic
 -----------------------------
 The supply slice's share and the output caps were set on the extracted core. On the schematic
 core (``make schematic-figures``) one of the 120 supply_band samples reached -8.6 dB, at
-ss_cold_lowres, while the extraction gives -14.9 dB or less. The match rests on the output
+ss_cold_lowres, while the extraction gives -12.0 dB or less. The match rests on the output
 junction and wiring capacitance, which the schematic carries only as device estimates.

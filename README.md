@@ -66,7 +66,7 @@ Ranges are over the five corners and the crossing ss_cold_lowres.
 | S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.29 dB (ss_cold_lowres) or less | -8.31 dB (ss_cold_lowres) or less |
 | least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.3 mS (ss_hot) or more | 15.0 mS (ss_hot) or more |
 | 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.3 dB or more, no mismatch | 35.1 dB (ff_hot, 20 samples) or more | 33.8 dB (ff_hot, 20 samples) or more |
-| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -8.6 dB (ss_cold_lowres, 1 of 120 samples over -10 dB) | @@BAND@@ |
+| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -8.6 dB (ss_cold_lowres, 1 of 120 samples over -10 dB) | -12.0 dB (ss_cold_lowres, 20 samples) or less |
 | output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 0.80 dB (ff_cold) or less | 0.75 dB (ss_hot) or less |
 | output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 5.0 degrees (ss_cold_lowres) or less | 8.1 degrees (ss_cold) or less |
 | common-mode loop phase margin | 50 degrees or more | | 67.2 to 77.8 degrees | 66.0 (ss_cold) to 77.0 degrees |
@@ -139,8 +139,9 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 1924 s of wall time and 202 minutes
-of CPU time. Held to two cores (`taskset -c 0,1`, which signoff takes as its pool) it took 5685 s.
-Both configurations ended SIGNOFF PASS each time. The eighteen wake transients on the extracted
-core take most of the time, and they need the 0.1 ns step bound (see the design notes).
-signoff/pending is empty.
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 552 s of wall time, and held to two
+cores (`taskset -c 0,1`, which signoff takes as its pool) 1944 s, both on commit 8954708 with an
+empty HOME. Both configurations ended SIGNOFF PASS each time. The twelve wake transients on the
+extracted core take most of the time, and they need the 0.1 ns step bound (see the design notes).
+signoff/pending holds one row of the project's own: S11 with the pad at the crossing ss, 1.62 V,
+85 C with low resistors and capacitors, which is not a sign-off corner (doc/crossings.rst).
