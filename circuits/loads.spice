@@ -22,7 +22,7 @@ xrg3 CMG G3B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
 xcb4 RFIN G4B sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
 xrg4 CMG G4B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
 
-* supply slice gate feed, about 6 kohm and 0.5 pF, a corner near the boost high-pass so that
+* supply slice gate feed, 6.9 kohm and 0.47 pF, a corner near the boost high-pass so that
 * the two halves' ripple also tracks below the band
 xrg3a CMG G3A VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xcg3a G3A VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=11.5

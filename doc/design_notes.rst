@@ -231,8 +231,9 @@ Supply slice gate cap
 ---------------------
 With 2 pF on the supply slice's gate the 10 MHz supply gain rose from -15 to -5 dB at tt, because
 that gate's corner (26 MHz) sat lower than M4b's. With 1 pF the two corners lie close and the
-10 MHz figure fell to -23 dB; psrr went from 30 to 36 dB or more. The drawn gate takes 0.5 pF with
-about 6 kohm, since only a 14 um band above the common-gate load was free.
+10 MHz figure fell to -23 dB, and psrr rose from 30 to 36 dB or more in that trial. The drawn gate
+takes 0.47 pF with 6.9 kohm (a 49 MHz corner), since only a 14 um band above the common-gate load
+was free.
 
 Output amplitude balance at the cold corners
 --------------------------------------------
