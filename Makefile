@@ -86,7 +86,7 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.mag
 
-build/layout/core.mag: layout/core.tcl layout/extract.tcl
+build/layout/core.mag: layout/core.tcl layout/draw.tcl layout/extract.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^core drawn' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout/core.tcl did not finish" >&2; exit 1; }
