@@ -12,7 +12,7 @@ at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/seq.mk
 
-.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures pad-figures model seq-sim wake-delay flow clean
+.PHONY: all check-corner sim wake iip3 plots test layout pex noise-shares schematic-figures pad-figures rc-figures model seq-sim wake-delay flow clean
 
 all: seq
 
@@ -63,6 +63,36 @@ pad-figures: seq layout
 	done
 	@mv build/pad_figures.txt results/pad_figures.txt
 	@cat results/pad_figures.txt
+
+# the drawn core on Magic's resistive extraction beside the capacitance-only one that is signed
+# off, with the supply drop inside it. Both configurations are copies of signoff/core.toml that
+# list the bias as a schematic cell, because noise.sp and psrr.sp do not include it.
+RC_FOLDER := build/rc
+RC_BENCHES := ac noise psrr rails
+RC_CORNERS := tt,ss_cold,ff_hot
+RC_JOBS ?= 6
+RC_RUNS := $(RC_FOLDER)/figures_c $(RC_FOLDER)/figures_rc
+rc-figures: layout
+	@mkdir -p $(RC_FOLDER) results
+	@awk '/^\[/ { fault = ($$0 == "[[fault]]") } !fault' signoff/core.toml > $(RC_FOLDER)/figures_c.toml
+	@for bench in $(RC_BENCHES); do \
+	  grep -q "^deck = \"benches/$$bench.sp\"" $(RC_FOLDER)/figures_c.toml || \
+	    printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> $(RC_FOLDER)/figures_c.toml; \
+	done
+	@printf '\n[[cell]]\nname = "bias"\nschematic = "circuits/bias.spice"\nlayout = ""\nextracted = ""\n' >> $(RC_FOLDER)/figures_c.toml
+	@sed -e '/^extracted *=/d' -e '/^\[library\]/a parasitics = "rc"' $(RC_FOLDER)/figures_c.toml > $(RC_FOLDER)/figures_rc.toml
+	@for run in $(RC_RUNS); do \
+	  signoff validate $$run.toml || exit 1; \
+	done
+	@# signoff's exit 1 also means a missed row, so rc_figures.py judges each run from its log
+	@for run in $(RC_RUNS); do \
+	  rm -f $$run.log $$run.status; \
+	  echo "signoff sim $$run.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(RC_JOBS) --out $$run"; \
+	  signoff sim $$run.toml $(RC_BENCHES) --corner $(RC_CORNERS) -j $(RC_JOBS) --out $$run > $$run.log 2>&1; \
+	  echo $$? > $$run.status; \
+	done
+	python3 benches/rc_figures.py $(RC_RUNS) results/rc_figures.txt --benches "$(RC_BENCHES)" --corners $(RC_CORNERS) \
+	  --command "make rc-figures: signoff sim CONFIG $(RC_BENCHES) --corner $(RC_CORNERS) -j $(RC_JOBS) on $(RC_FOLDER)/figures_c.toml (capacitance only) and $(RC_FOLDER)/figures_rc.toml (parasitics = \"rc\")"
 
 # datasheet curves from the run folders of the last signoff run, and the layout picture
 RUN ?= build/signoff/cusp

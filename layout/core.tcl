@@ -28,6 +28,8 @@ proc rf_rows {xmid} {
     }
     bars_to_ring $m4 even -1
     dict set net outn_low [bars_to_m4 $m4 odd]
+    # clear of outn's balance cap riser at x = 150
+    dict set net vdd_m4 [bars_to_m5 $m4 even {150.0}]
 
     # cs stage, drains facing the load below
     set items {}
@@ -36,7 +38,9 @@ proc rf_rows {xmid} {
     set ry2 [dict get [lindex $m2 0] ry]
     foreach side {1 -1} { tabs_to_line $m2 G2 [expr {$y2 + $side * ($ry2 + 1.0)}] $side }
     bars_to_ring $m2 even 1
-    dict set net outn_high [bars_to_m4 $m2 odd]
+    # up to 0.6 mA a drain stack at ff_hot, so two cuts a level
+    dict set net outn_high [bars_to_m4 $m2 odd stack24w]
+    dict set net vss_m2 [bars_to_m5 $m2 even]
 
     # cg sink
     set items {}
@@ -80,6 +84,7 @@ proc rf_rows {xmid} {
     tabs_to_line $m3 G3A [expr {$y3 + $ry3 + 3.0}] 1
     bars_to_ring $m3 even 1
     dict set net outp_high [bars_to_m4 $m3 odd]
+    dict set net vdd_m3 [bars_to_m5 $m3 even]
 
     foreach r {m4 m2 m5 m1 m3} y [list $y4 $y2 $y5 $y1 $y3] {
         set cells [set $r]
@@ -100,8 +105,6 @@ proc rf_wires {} {
     set cmg_x 167.5
     set vb5_x 170.75
     set vcg_x 172.35
-    set vdd_x 62.6
-    set vss_x 61.0
 
     # gate lines of the cs load
     foreach y [list [expr {$y4 - 3.08}] [expr {$y4 + 3.08}]] {
@@ -136,11 +139,13 @@ proc rf_wires {} {
     # a strap must, because a bus laid over the lines between rows added 37 fF of miller
     # capacitance to the boosted gates and 44 fF from rfin to the bias gates
     set yin [expr {$y5 + 0.65}]
-    hwire metal4 9.0 [expr {$x5b - 0.2}] $yin 0.6
-    foreach p [dict get $net rfin_high] {
-        lassign $p x y
-        vwire metal4 $x $yin $y 0.5
-    }
+    # the common-gate side draws its current along this bus from the pin at its west end, so it
+    # is a plate up to the cg stage's source stacks, narrower where it passes the vss trunk
+    set risers [dict get $net rfin_high]
+    set east [expr {[lindex $risers end 0] + 0.25}]
+    set ysrc [lindex $risers 0 1]
+    rect metal4 9.0 [expr {$yin - 0.3}] 66.0 [expr {$yin + 2.2}]
+    rect metal4 66.0 [expr {$yin - 0.3}] $east [expr {$ysrc + 0.25}]
     set yon [expr {$y4 + 0.65}]
     hwire metal4 [expr {$x4a + 0.2}] 179.5 $yon 0.6
     foreach p [dict get $net outn_high] {
@@ -157,26 +162,12 @@ proc rf_wires {} {
     hwire metal4 [expr {$x5a + 0.2}] 163.85 $ysink 0.6
     dict set net buses [list $yin $yon $yop $ysink]
 
-    # supply rails and the ring lines that reach them
-    vwire metal2 $vdd_x 0 [expr {$y3 + 2.6}] 0.5
-    vwire metal2 $vss_x 0 [expr {$y1 + 2.4}] 0.5
-    foreach r {m4 m3} {
+    # body ties of the sink and cg rows at their west ends
+    foreach r {m5 m1} side {-1 1} {
         lassign [dict get $net row_$r] xa y xb ry
-        foreach side {1 -1} {
-            set yr [expr {$y + $side * $ry}]
-            hwire metal1 [expr {$vdd_x - 0.16}] $xa $yr 0.23
-            rect metal1 [expr {$vdd_x - 0.16}] [expr {$yr - 0.13}] [expr {$vdd_x + 0.16}] [expr {$yr + 0.13}]
-            via via1 $vdd_x $yr
-        }
-    }
-    foreach r {m2 m5 m1} {
-        lassign [dict get $net row_$r] xa y xb ry
-        foreach side {1 -1} {
-            set yr [expr {$y + $side * $ry}]
-            hwire metal1 [expr {$vss_x - 0.16}] $xa $yr 0.23
-            rect metal1 [expr {$vss_x - 0.16}] [expr {$yr - 0.13}] [expr {$vss_x + 0.16}] [expr {$yr + 0.13}]
-            via via1 $vss_x $yr
-        }
+        set yt [expr {$y + $side * $ry}]
+        tie15 [expr {$xa + 0.5}] $yt
+        dict set net tie_$r [list [expr {$xa + 0.5}] $yt]
     }
 
     # cmg column on metal2, crossing the metal3 lines
@@ -186,9 +177,17 @@ proc rf_wires {} {
     foreach name {rdeg1 rdeg2} x {156.0 163.6} {
         lassign [res 5p73 $name $x $y5 8.98] rx top bottom
         set ring [expr {$y5 - 8.98 / 2.0 - 2.645}]
-        stack24 $x $top
+        head_array $x $top 1.5
         vwire metal4 $x $ysink $top 0.5
         vwire metal2 $x [expr {$ring - 0.16}] $bottom 0.28
+
+        # bottom head straight up to the vss finger, shifted west to keep clear of the vdd trunk
+        set xv [expr {$x - 0.6}]
+        head_array $xv $bottom 1.5
+        rect metal4 [expr {$xv - 1.6}] [expr {$bottom - 0.59}] [expr {$xv + 1.6}] [expr {$bottom + 0.59}]
+        rect via4 [expr {$xv - 1.5}] [expr {$bottom - 0.59}] [expr {$xv + 1.5}] [expr {$bottom + 0.59}]
+        rect metal5 [expr {$xv - 1.62}] [expr {$bottom - 0.9}] [expr {$xv + 1.62}] [expr {$bottom + 0.9}]
+        dict lappend net vss_rdeg [list $xv $bottom]
         rect metal1 [expr {$x - 0.16}] [expr {$ring - 0.13}] [expr {$x + 0.16}] [expr {$ring + 0.13}]
         via via1 $x $ring
     }
@@ -221,7 +220,8 @@ proc rf_wires {} {
     lassign [res 1p41 rcs 45.0 38.8 25.0] rx top bottom
     stack23 $rx $top
     vwire metal3 $rx $top $y2 0.5
-    hwire metal3 33.0 80.5 $y2 0.5
+    # 3 um strap from the ccs plate, because gm2 turns each ohm of gate feed into noise
+    hwire metal3 33.0 80.5 $y2 3.0
     vwire metal2 $rx 0 $bottom 0.28
     dict set pins VB2 [list metal2 [expr {$rx - 0.14}] 0 [expr {$rx + 0.14}] 1.0]
     set ccs [mim ccs 20.0 66.6 30 27.78 3]
@@ -229,17 +229,25 @@ proc rf_wires {} {
     mim ccs2 20.0 -6.85 30 27.78 2
     rect metal4 4.07 21.5 4.59 24.0
     rect metal3 33.0 [expr {$y2 - 0.25}] 35.75 [expr {$y2 + 0.25}]
+    # bottom plates joined along their right edges too, so that no unit reaches the gate strap
+    # only through the kit's 0.5 um strip on the far side
+    rect metal3 34.5 -35.9 36.0 109.9
 
     # boosted coupling of the cs load and the inverter input coupling, above it
     set cb4 [mim cb4 20.0 131.0 30 16.5 2]
     set cin [mim cin 20.0 168.5 30 16.5 2]
     vwire metal4 15.0 -35.0 180.0 1.2
+    # boosted gate feed 2 um wide, under the cs gate strap on metal2, on to the lower g4b line
     set ycb4 [expr {131.0 - 5.0}]
-    hwire metal3 34.0 38.2 $ycb4 0.5
-    stack23 38.0 $ycb4
-    vwire metal2 38.0 [expr {$y4 - 4.08}] $ycb4 0.28
-    stack23 38.0 [expr {$y4 - 4.08}]
-    hwire metal3 38.0 61.75 [expr {$y4 - 4.08}] 0.5
+    hwire metal3 34.0 40.0 $ycb4 0.5
+    hwire metal3 34.0 40.0 115.5 2.0
+    rect metal3 34.5 113.7 36.0 148.3
+    vwire metal3 39.0 58.3 [expr {$ycb4 + 0.25}] 2.0
+    vwire metal2 39.0 52.9 59.7 2.0
+    rect via2 38.1 58.4 39.9 59.5
+    rect via2 38.1 53.0 39.9 53.8
+    vwire metal3 39.0 [expr {$y4 - 4.58}] 53.9 2.0
+    hwire metal3 39.0 61.5 [expr {$y4 - 4.08}] 1.0
 
     # boosted coupling of the cg load, its bottom plate on the g3b join
     set cb3 [mim cb3 80.0 106.0 30 16.5 2]
@@ -250,10 +258,10 @@ proc rf_wires {} {
     # supply slice gate line on top of the cg load, over the rg3 feed on metal4
     set yg3a [expr {$y3 + 5.28}]
     set tab [lindex [dict get $dev m3c3 tabx] 0]
-    hwire metal3 [expr {$tab - 0.25}] 124.6 $yg3a 0.5
-    stack34 124.6 $yg3a
-    hwire metal4 124.6 131.0 $yg3a 0.5
-    stack34 131.0 $yg3a
+    rect metal3 [expr {$tab - 0.25}] [expr {$yg3a - 0.25}] 124.6 [expr {$yg3a + 0.55}]
+    stack34w 124.6 $yg3a
+    rect metal4 124.6 [expr {$yg3a - 0.25}] 131.0 [expr {$yg3a + 0.55}]
+    stack34w 131.0 $yg3a
     hwire metal3 131.0 164.55 $yg3a 0.5
 
     # outp's time-constant cap and the supply slice gate cap above the cg load, bottom plates
@@ -261,8 +269,8 @@ proc rf_wires {} {
     set cbalp [mim cbalp 133.5 90.5 6 10 1 0]
     vwire metal4 133.0 $yop [expr {[lindex $cbalp 1] + 1.0}] 0.5
     set cg3a [mim cg3a 150.8 91.3 20 11.5 1 0]
-    stack34 150.0 $yg3a
-    vwire metal4 150.0 $yg3a [expr {[lindex $cg3a 1] + 1.0}] 0.5
+    stack34w 150.0 $yg3a
+    vwire metal4 150.0 $yg3a [expr {[lindex $cg3a 1] + 1.0}] 1.0
     lassign [dict get $net row_m1] xa y xb ry
     set ring [expr {$y + $ry}]
     hwire metal1 [expr {$xb - 0.3}] 138.81 $ring 0.23
@@ -270,6 +278,9 @@ proc rf_wires {} {
     via via1 138.65 $ring
     vwire metal2 138.65 [expr {$ring - 0.16}] 90.5 0.28
     stack23 138.65 90.5
+    rect via3 137.45 90.34 139.45 90.66
+    rect metal4 137.3 89.91 139.6 91.09
+    m4_to_m5 138.65 90.5
     rect metal3 137.2 90.25 140.1 90.75
 
     # supply slice gate feed from the cmg line above
@@ -289,8 +300,6 @@ proc rf_wires {} {
     dict set pins VCG [list metal3 [expr {$vcg_x - 0.25}] 0 [expr {$vcg_x + 0.25}] 1.0]
     dict set pins VB5 [list metal3 [expr {$vb5_x - 0.25}] 0 [expr {$vb5_x + 0.25}] 1.0]
     dict set pins CMG [list metal2 [expr {$cmg_x - 0.25}] 0 [expr {$cmg_x + 0.25}] 1.0]
-    dict set pins VDD [list metal2 [expr {$vdd_x - 0.25}] 0 [expr {$vdd_x + 0.25}] 1.0]
-    dict set pins VSS [list metal2 [expr {$vss_x - 0.25}] 0 [expr {$vss_x + 0.25}] 1.0]
     dict set pins SINK [list metal4 158.0 [expr {$ysink - 0.3}] 160.0 [expr {$ysink + 0.3}]]
     dict set net cin $cin
     dict set net cb3_y 110.0
@@ -380,29 +389,24 @@ proc inverter {} {
     # invg: from the input coupling to both gates
     lassign [dict get $net cin] cx1 cy1 cx2 cy2
     set yg 160.0
-    hwire metal3 35.5 102.0 $yg 0.5
-    vwire metal3 101.75 [expr {$yn - $ryn - 1.25}] $yg 0.5
+    hwire metal3 35.5 102.5 $yg 2.0
+    rect metal3 101.0 [expr {$yn - $ryn - 1.5}] 102.5 $yg
     dict set pins INVG [list metal3 60.0 [expr {$yg - 0.25}] 61.0 [expr {$yg + 0.25}]]
 
-    # supplies: nfet ring to vss, feed ring to vdd, bypass bottom plate to vss
-    foreach side {1 -1} {
-        set y [expr {$yn + $side * $ryn}]
-        hwire metal1 60.84 $nleft $y 0.23
-        rect metal1 60.84 [expr {$y - 0.13}] 61.16 [expr {$y + 0.13}]
-        via via1 61.0 $y
-        set y [expr {$yc + $side * $ryc}]
-        hwire metal1 62.44 [expr {[dict get $xmcs cx] - [dict get $xmcs rx]}] $y 0.23
-        rect metal1 62.44 [expr {$y - 0.13}] 62.76 [expr {$y + 0.13}]
-        via via1 62.6 $y
-    }
-    vwire metal2 61.0 70.0 [expr {$yn + $ryn + 0.3}] 0.5
-    vwire metal2 62.6 80.0 [expr {$yc + $ryc + 0.3}] 0.5
+    # supplies: sources up to the metal5 fingers, bypass bottom plate to vss
+    dict set net vss_inv [bars_to_m5 $nrow even]
+    dict set net vdd_inv [bars_to_m5 $crow even]
     set xb 142.0
     vwire metal3 $xb [expr {$yn - $ryn - 0.25}] [expr {$fy1 - 0.2}] 0.5
     stack23 $xb [expr {$yn - $ryn}]
     hwire metal1 [expr {$nright - 0.1}] [expr {$xb + 0.16}] [expr {$yn - $ryn}] 0.23
     rect metal1 [expr {$xb - 0.16}] [expr {$yn - $ryn - 0.13}] [expr {$xb + 0.16}] [expr {$yn - $ryn + 0.13}]
     via via1 $xb [expr {$yn - $ryn}]
+    set yv [lindex [dict get $net vss_inv] 0 1]
+    rect via3 [expr {$xb - 0.16}] [expr {$yv - 1.0}] [expr {$xb + 0.16}] [expr {$yv + 1.0}]
+    rect metal4 [expr {$xb - 0.59}] [expr {$yv - 1.1}] [expr {$xb + 0.59}] [expr {$yv + 1.1}]
+    m4_to_m5 $xb $yv
+    dict set net cfeed_vss [list $xb [lindex [dict get $net vss_inv] 0 1]]
     dict set net invo [list metal4 90.0 [expr {$yo - 0.5}] 92.0 [expr {$yo + 0.5}]]
 }
 
@@ -684,14 +688,46 @@ proc join_regions {x0 y0 cm} {
     # supply buses along the bottom
     set vss [dict get $pins column_VSS]
     set vdd [dict get $pins column_VDD]
-    hwire metal4 60.75 [expr {$vss + 0.25}] 3.0 1.0
-    stack24 61.0 3.0
+    hwire metal4 52.4 [expr {$vss + 0.25}] 3.0 1.0
     stack34 $vss 3.0
-    hwire metal4 62.35 [expr {$vdd + 0.25}] 6.0 1.0
-    stack24 62.6 6.0
+    m4_to_m5 53.0 3.0
+    hwire metal4 165.4 [expr {$vdd + 0.25}] 6.0 1.0
     stack34 $vdd 6.0
+    m4_to_m5 170.0 6.0
     dict unset pins column_VSS
     foreach name {FCB ENA VDD VTAIL FC CLAMP CMO VREP IREF} { dict unset pins column_$name }
+}
+
+# metal5 trunks over the whole height, vss on the west and vdd on the east, with a finger over
+# each row that carries supply current. The pins sit at the south ends, where the macro's straps
+# arrive nearest the rf rows; the bias and the logic block tap the trunks further north.
+proc supply_network {} {
+    global net pins
+    set vss {38.5 58.0}
+    set vdd {166.3 174.0}
+    rect metal5 [lindex $vss 0] -36.0 [lindex $vss 1] 194.0
+    rect metal5 [lindex $vdd 0] -36.0 [lindex $vdd 1] 194.0
+    # wider below the rf rows, where the cm columns are the only wires underneath
+    rect metal5 [lindex $vdd 1] -36.0 185.5 44.0
+
+    finger [dict get $net vdd_m4] [lindex $vdd 0] 6.0
+    finger [dict get $net vdd_m3] [lindex $vdd 0]
+    finger [dict get $net vdd_inv] [lindex $vdd 0]
+
+    # cs stage and the degeneration units on one finger
+    set strap [finger [concat [dict get $net vss_m2] [dict get $net vss_rdeg]] [lindex $vss 1] 6.0]
+    set top [lindex $strap 3]
+    foreach r {m5 m1} {
+        lassign [dict get $net tie_$r] x y
+        rect metal5 [expr {$x - 0.8}] [expr {$top - 0.1}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    }
+
+    # inverter finger, on to the bypass and the supply slice gate cap
+    set strap [finger [concat [dict get $net vss_inv] [list [dict get $net cfeed_vss]]] [lindex $vss 1]]
+    rect metal5 137.85 89.7 139.45 [expr {[lindex $strap 1] + 0.1}]
+
+    dict set pins VSS [list metal5 [lindex $vss 0] -36.0 [lindex $vss 1] -34.0]
+    dict set pins VDD [list metal5 [lindex $vdd 0] -36.0 [lindex $vdd 1] -34.0]
 }
 
 load core
@@ -706,6 +742,7 @@ set x0 186.0
 set y0 39.25
 set cm [cm_block $x0 $y0]
 join_regions $x0 $y0 $cm
+supply_network
 
 foreach name {SINK} { probe_label $name {*}[dict get $pins $name]; dict unset pins $name }
 probe_label INVO {*}[dict get $net invo]

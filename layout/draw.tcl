@@ -128,6 +128,13 @@ proc stack23 {x y} {
     rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
 }
 
+# metal3 to metal4 with two cuts side by side, for a gate feed
+proc stack34w {x y} {
+    rect metal3 [expr {$x-0.45}] [expr {$y-0.25}] [expr {$x+0.45}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.36}] [expr {$y-0.16}] [expr {$x+0.36}] [expr {$y+0.16}]
+    rect metal4 [expr {$x-0.45}] [expr {$y-0.25}] [expr {$x+0.45}] [expr {$y+0.25}]
+}
+
 # metal3 to metal4 at one point
 proc stack34 {x y} {
     rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
@@ -209,14 +216,14 @@ proc bars_to_ring {cells which side} {
 }
 
 # drain or source bar up to metal4 beside each gate tab
-proc bars_to_m4 {cells which} {
+proc bars_to_m4 {cells which {stack stack24}} {
     set points {}
     foreach d $cells {
         set bar [dict get $d $which]
         set ybar [expr {([lindex $bar 1] + [lindex $bar 3]) / 2.0}]
         foreach x [dict get $d tabx] {
             set xs [expr {min(max($x + 1.5, [lindex $bar 0] + 0.3), [lindex $bar 2] - 0.3)}]
-            stack24 $xs $ybar
+            $stack $xs $ybar
             lappend points [list $xs $ybar]
         }
     }
@@ -258,4 +265,100 @@ proc res {wcode name cx cy l args} {
 proc probe_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
+}
+
+# metal2 to metal4 with two cuts a level, for a drain stack that carries over 0.48 mA
+proc stack24w {x y} {
+    rect metal2 [expr {$x-0.39}] [expr {$y-0.19}] [expr {$x+0.39}] [expr {$y+0.19}]
+    rect via2 [expr {$x-0.34}] [expr {$y-0.14}] [expr {$x+0.34}] [expr {$y+0.14}]
+    rect metal3 [expr {$x-0.45}] [expr {$y-0.25}] [expr {$x+0.45}] [expr {$y+0.25}]
+    rect via3 [expr {$x-0.36}] [expr {$y-0.16}] [expr {$x+0.36}] [expr {$y+0.16}]
+    rect metal4 [expr {$x-0.45}] [expr {$y-0.25}] [expr {$x+0.45}] [expr {$y+0.25}]
+}
+
+# supply stack from a metal2 bar to metal5: four via2 and four via3 cuts (1.9 mA), one via4
+proc stack25 {x y} {
+    rect metal2 [expr {$x-0.39}] [expr {$y-0.43}] [expr {$x+0.39}] [expr {$y+0.43}]
+    rect via2 [expr {$x-0.34}] [expr {$y-0.34}] [expr {$x+0.34}] [expr {$y+0.34}]
+    rect metal3 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    rect via3 [expr {$x-0.36}] [expr {$y-0.36}] [expr {$x+0.36}] [expr {$y+0.36}]
+    rect metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    via via4 $x $y
+    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+}
+
+# body tie from a ring's metal1 to metal5, one cut a level because it carries no current
+proc tie15 {x y} {
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    via via1 $x $y
+    stack24 $x $y
+    rect metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    via via4 $x $y
+    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+}
+
+# source bars up to a metal5 strap, half a tab step from the gate tabs and clear of the
+# metal4 wires at the x values in avoid; returns the stack centres
+proc bars_to_m5 {cells which {avoid {}}} {
+    set points {}
+    foreach d $cells {
+        set bar [dict get $d $which]
+        set ybar [expr {([lindex $bar 1] + [lindex $bar 3]) / 2.0}]
+        set low [expr {[lindex $bar 0] + 0.45}]
+        set high [expr {[lindex $bar 2] - 0.45}]
+        set tabs [dict get $d tabx]
+        set candidates {}
+        foreach x $tabs { lappend candidates [expr {$x - 1.5}] }
+        lappend candidates [expr {[lindex $tabs end] + 4.5}]
+        set placed {}
+        foreach x $candidates {
+            set x [expr {min(max($x, $low), $high)}]
+            set clear 1
+            foreach other [concat $avoid $placed] {
+                if {abs($x - $other) < 1.6} { set clear 0 }
+            }
+            if {!$clear} continue
+            stack25 $x $ybar
+            lappend placed $x
+            lappend points [list $x $ybar]
+        }
+    }
+    return $points
+}
+
+# resistor head to metal4 through a row of cuts, for a unit that carries supply current
+# returns nothing; the caller joins metal4 or adds via4 over the pad
+proc head_array {x y half} {
+    rect metal1 [expr {$x-$half-0.1}] [expr {$y-0.3}] [expr {$x+$half+0.1}] [expr {$y+0.3}]
+    rect via1 [expr {$x-$half}] [expr {$y-0.13}] [expr {$x+$half}] [expr {$y+0.13}]
+    rect metal2 [expr {$x-$half-0.1}] [expr {$y-0.25}] [expr {$x+$half+0.1}] [expr {$y+0.25}]
+    rect via2 [expr {$x-$half}] [expr {$y-0.14}] [expr {$x+$half}] [expr {$y+0.14}]
+    rect metal3 [expr {$x-$half-0.1}] [expr {$y-0.25}] [expr {$x+$half+0.1}] [expr {$y+0.25}]
+    rect via3 [expr {$x-$half}] [expr {$y-0.16}] [expr {$x+$half}] [expr {$y+0.16}]
+    rect metal4 [expr {$x-$half-0.1}] [expr {$y-0.25}] [expr {$x+$half+0.1}] [expr {$y+0.25}]
+}
+
+# metal4 or metal3 up to metal5 at one point
+proc m4_to_m5 {x y} {
+    rect metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    via via4 $x $y
+    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+}
+
+proc m3_to_m5 {x y} {
+    via via3 $x $y
+    m4_to_m5 $x $y
+}
+
+# metal5 finger from a trunk edge at xtrunk over a list of stack centres
+proc finger {points xtrunk {width 4.0}} {
+    set xs {}
+    set ys {}
+    foreach p $points { lappend xs [lindex $p 0]; lappend ys [lindex $p 1] }
+    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set x1 [expr {min($xtrunk, [tcl::mathfunc::min {*}$xs] - 0.8)}]
+    set x2 [expr {max($xtrunk, [tcl::mathfunc::max {*}$xs] + 0.8)}]
+    set half [expr {$width / 2.0}]
+    rect metal5 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    return [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
 }

@@ -121,6 +121,7 @@ SIGNOFF OPEN, which `make test` accepts; SIGNOFF FAIL or ERROR fails it.
 | `make seq-sim` | the sequencer testbench on the RTL and the gate netlist (benches/seq.sh) |
 | `make wake-delay` | rewrites model/wake_delay.svh from results/cusp_values.csv |
 | `make pad-figures` | S11 and noise figure with 0.2 pF more at RFIN, every corner, into results/pad_figures.txt |
+| `make rc-figures` | ac, noise, psrr and rails benches at tt, ss_cold and ff_hot on the core's capacitance-only and resistive extractions, with the worst supply drop inside the core, into results/rc_figures.txt. Sign-off stays on the capacitance-only extraction. |
 
 An unknown corner such as `make sim CORNER=nokit` stops with an error before anything runs.
 
@@ -133,8 +134,8 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | rtl/ | cusp_seq.sv, its synthesis script and the converter from Yosys JSON to SPICE |
 | model/ | cusp_model.sv, its block benches (blocks.sp), the model bench (bench.py, model_tb.sv) and the wake-up delay table |
 | flow/ | run.sh with the ORFS configuration, constraints and the four-corner timing script |
-| results/ | recorded figures: the extracted signoff run, the schematic runs, the IIP3 sweep and the pad runs |
-| benches/ | the signoff decks: ac, noise, psrr, loops, wake, pdn, func, iip3, the sequencer testbench seq, and their fixtures |
+| results/ | recorded figures: the extracted signoff run, the schematic runs, the IIP3 sweep, the pad runs and the resistive extraction |
+| benches/ | the signoff decks: ac, noise, psrr, loops, wake, pdn, func, iip3, rails, the sequencer testbench seq, and their fixtures, with the readers rails.py (supply drop) and rc_figures.py (extraction comparison) |
 | signoff/ | cusp.toml (every row, extracted core), core.toml (DRC, LVS and core_gain of the drawn core), their locked limits and the pending list |
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
