@@ -139,13 +139,15 @@ proc rf_wires {} {
     # a strap must, because a bus laid over the lines between rows added 37 fF of miller
     # capacitance to the boosted gates and 44 fF from rfin to the bias gates
     set yin [expr {$y5 + 0.65}]
-    # the common-gate side draws its current along this bus from the pin at its west end, so it
-    # is a plate up to the cg stage's source stacks, narrower where it passes the vss trunk
+    # the common-gate side draws its current along this bus from the pin at its west end, so
+    # the bus is 2.15 um wide, short of the bias gate lines above it
     set risers [dict get $net rfin_high]
     set east [expr {[lindex $risers end 0] + 0.25}]
-    set ysrc [lindex $risers 0 1]
-    rect metal4 9.0 [expr {$yin - 0.3}] 66.0 [expr {$yin + 2.2}]
-    rect metal4 66.0 [expr {$yin - 0.3}] $east [expr {$ysrc + 0.25}]
+    rect metal4 9.0 [expr {$yin - 0.3}] $east [expr {$yin + 1.85}]
+    foreach p $risers {
+        lassign $p x y
+        vwire metal4 $x $yin $y 0.5
+    }
     set yon [expr {$y4 + 0.65}]
     hwire metal4 [expr {$x4a + 0.2}] 179.5 $yon 0.6
     foreach p [dict get $net outn_high] {
