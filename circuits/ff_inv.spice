@@ -10,7 +10,8 @@ xcin RFIN INVG sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
 xmn INVO INVG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=9.9 as=10.62 pd=67.9 ps=73.5
 xmp INVO INVG FEED FEED sky130_fd_pr__pfet_01v8_lvt w=45 l=0.35 nf=18 ad=7.43 as=8.15 pd=50.9 ps=56.5
 
-* diode load sets the gain near -3.2, between -2.7 (ff_hot) and -3.5 (ss_cold)
+* diode load sets the gain: 900 MHz magnitude 2.94 at tt, 2.49 at ff_hot and 3.03 at ss_cold, inverting
+* (alpha_mag_900 of the ac bench on the capacitance-only extracted core, make rc-figures of 2026-12-24)
 xmd INVO INVO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 nf=5 ad=2.52 as=2.52 pd=17.5 ps=17.5
 
 * 0.9 mA feed, long channel to keep supply ripple out, off when vpb is pulled to vdd

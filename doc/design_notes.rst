@@ -275,3 +275,175 @@ The supply slice's share and the output caps were set on the extracted core. On 
 core (``make schematic-figures``) one of the 120 supply_band samples reached -8.6 dB, at
 ss_cold_lowres, while the extraction gives -12.0 dB or less. The match rests on the output
 junction and wiring capacitance, which the schematic carries only as device estimates.
+
+Supply rails of the drawn core
+------------------------------
+The first drawing fed VDD and VSS from south-edge pins up 0.5 um metal2 rails, and each RF row
+reached them through two 0.23 um metal1 lines with one via1 each. The rails carried about 6.8 mA
+against 1.4 mA, and M2's 4.4 mA passed the lines and vias at 4 to 15 times their rating. The
+capacitance-only extraction shows no drop, so every row was met. On Magic's resistive extraction
+(``make rc-figures``) the VSS nodes inside the core rose 113 mV and the VDD nodes fell 72 mV at tt,
+the gain was 13.2 dB and the noise figure 5.58 dB.
+
+The rails are now metal5 trunks over the whole height of the core, VSS on the west and VDD on the
+east, with their pins at the south ends where the macro's straps arrive. A metal5 finger runs from
+each trunk over every row that carries supply current, and every source bar under a finger is tied
+up to it by stacks of four via2, four via3 and one via4 cut, set half a tab step from the gate tabs.
+The rings of the common-gate stage and its sink carry no current and are tied by single-cut stacks.
+The table gives each part at ff_hot, with the currents of the schematic operating point at ff,
+1.98 V and 85 C, against the kit's tech LEF (metal1 and metal2 2.8 mA/um, metal3 and metal4
+6.8 mA/um, metal5 10.17 mA/um, via1 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA a cut).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - drawn
+     - carries at ff_hot
+     - rating
+   * - VSS trunk
+     - metal5, 19.5 um
+     - 7.1 mA, all the core's VSS current
+     - 198 mA
+   * - VDD trunk
+     - metal5, 7.7 um (19.2 um south of the rows)
+     - 7.1 mA
+     - 78 mA
+   * - VSS finger over M2 and the degeneration units
+     - metal5, 6 um
+     - 6.0 mA (M2 4.9 mA, M1 1.1 mA)
+     - 61 mA
+   * - VDD finger over M4
+     - metal5, 6 um
+     - 4.9 mA
+     - 61 mA
+   * - fingers over M3, the inverter and its feed
+     - metal5, 4 um each
+     - 1.1 mA each
+     - 40 mA
+   * - source stacks
+     - four via2, four via3, one via4 cut
+     - 0.41 mA (M2, 12 stacks), 0.33 mA (M4, 24), 0.55 mA (inverter feed, 2), 0.3 mA or less
+       elsewhere
+     - 1.9 mA
+   * - source bars between stacks
+     - metal2, 1.16 um
+     - 0.6 mA or less
+     - 3.2 mA
+   * - via1 on a source strip
+     - one cut a strip
+     - 0.27 mA (inverter feed, 10 um fingers), 0.08 mA (M2)
+     - 0.29 mA
+   * - M2 drain stacks
+     - two via2 and two via3 cuts
+     - 0.61 mA
+     - 0.96 mA
+   * - degeneration unit heads
+     - nine via1, seven via2, seven via3 cuts, two via4 at the VSS end
+     - 0.55 mA each
+     - 2.6 mA
+   * - RF buses
+     - metal4, 2.15 um (RFIN), 0.6 um (OUTP, OUTN, SINK)
+     - 1.1 mA (RFIN, SINK), under 2.5 mA (OUTN, between M2's and M4's risers)
+     - 14.6 and 4.1 mA
+   * - common-mode region's supply buses
+     - metal4, 1 um
+     - 0.03 mA when settled
+     - 6.8 mA
+
+The inverter feed's via1 cuts are closest to their rating, because its 10 um fingers collect
+twice a finger's current on each inner strip.
+
+Gate feeds on the resistive extraction
+--------------------------------------
+With the new rails the resistive extraction still gave 4.56 dB of noise figure at tt against
+4.10 dB without resistance. A noise run of that netlist with every contribution written out put
+16.6 % of the output noise in extracted wires: M2's gate net 4.2 %, M4b's 3.7 %, M3c's 1.9 %, VDD
+1.8 %, VSS 1.6 % and the inverter's input 0.8 %. Each gate net's resistance is multiplied by its
+device's transconductance. M4b's gate came from Cb4 down an 82 um metal2 line 0.28 um wide (about
+37 ohm), because it had to cross M2's gate line, and M2's gate came from Ccs over a 47 um line
+0.5 um wide. Setting the resistors of all five gate nets to 1 mohm in a copy of the netlist gave
+4.17 dB.
+
+M2's gate is now fed by a 3 um metal3 strap, and Ccs's five units are joined along their right
+edges next to it, so that none reaches the strap only through the kit's 0.5 um strip on the far
+side. M4b's feed is 2 um of metal3, with a 2 um metal2 hop under M2's strap, and Cb4's two units
+are joined the same way. The hops of M3c's gate line have two via3 cuts each and the supply slice
+cap's VSS plate goes straight up to the inverter's VSS finger. The inverter's input line is 2 um
+and 1.5 um wide. On the layout of that step the noise figure was 4.35 dB at tt. The figures of
+the final layout follow below.
+
+Input bus resistance
+--------------------
+The RFIN bus was 0.6 um of metal4 from the pin at the west end to M1's sources 60 to 150 um away,
+about 11 ohm end to end, while Ccs, Cin and Cb4 take the input at the pin. The common-gate path
+therefore saw less signal than the common-source path. In a copy of the resistive netlist with
+every resistor set to 1 mohm except RFIN's, the gain was 18.62 dB against 19.01 dB with none, and
+the outputs were 1.09 dB apart against 0.30 dB. The bus is now 2.15 um wide up to the bias gate
+lines above it. A 6 um plate over those lines was tried first and added 31 fF at the input, which
+took S11 with the pad at the crossing ss, 1.62 V, 85 C with low res and cap from -7.92 to
+-7.81 dB; the 2.15 um bus adds 14 fF and gives -7.84 dB there.
+
+Contact resistance inside the fingers
+-------------------------------------
+The resistive extraction still gives less gain than the capacitance-only one, and leaves the
+outputs about 18 mV apart at DC where the capacitance-only netlist gives 3 mV. Magic's resistive
+extraction puts each finger's source and drain contacts (185 ohm a licon cut on n diffusion and
+585 ohm on p diffusion in its tech file) and the diffusion between them and the gate into the
+netlist, which the transistor model does not hold. M2's 120 fingers then carry about 0.6 ohm of
+contact resistance in their sources, which lowers its current and transconductance. With every
+resistor set to 1 mohm except those at the transistors' sources and drains, the gain was 18.62 dB
+against 19.00 dB and the outputs 19.5 mV apart. The drawn fingers are fully contacted, so this is
+recorded and not mended; more current or width in M2 would buy it back at the cost that the noise
+figure work weighs.
+
+Drawing the new network
+-----------------------
+The first drawing of the degeneration units' VSS arrays left the metal5 finger 0.12 um short of
+the via4 enclosure, and the wider M4b feed was 1.3 um from the MIM column against the kit's 1.34 um
+from a MIM to other metal3 and 1.2 um from a bottom plate. A metal4 landing beside the supply
+slice cap was 0.27 um from the cap's top plate, under the 0.4 um that metal4 wider than 3 um needs.
+The feed moved 1 um east, the finger was widened at the arrays and the landing shortened.
+
+Figures on the resistive extraction
+-----------------------------------
+``make rc-figures`` on the final layout (results/rc_figures.txt, 2026-12-24) gives, resistive
+against capacitance-only: least gain 18.47 / 18.97 / 17.57 dB against 19.01 / 19.63 / 18.00 dB at
+tt / ss_cold / ff_hot, noise figure 4.34 / 3.66 / 5.04 dB against 4.11 / 3.45 / 4.82 dB, S11
+-9.48 dB or less, and a worst VSS rise of 5.5 mV and VDD fall of 9.0 mV inside the core at tt
+(6.1 and 11.1 mV at ff_hot). Gain, S11 and the supply drop meet the limits. Three figures miss
+and stand in signoff/pending: the noise figure at ff_hot is 0.04 dB over 5 dB, the gain is 0.42
+to 0.66 dB under the capacitance-only figure against 0.3 dB, and the noise figure 0.21 to
+0.22 dB over it against 0.1 dB. The outputs are 0.80 dB apart at tt and 1.00 dB at ff_hot on
+the resistive extraction, against 0.28 and 0.37 dB; the balance rows judge the capacitance-only
+extraction.
+
+A noise run of the ff_hot resistive netlist with every contribution written out (ngspice noise
+with one point a summary) puts 10.6 % of the output noise in extracted wires: M2's gate lines
+2.7 %, VDD 1.6 %, M3c's gate 1.3 %, VSS 1.2 %, OUTP 0.8 %, M4b's gate 0.6 %. In copies of that
+netlist with one net's wire resistors set to 1 mohm, the noise figure was 4.95 dB (M2's gate),
+4.96 dB (VSS), 5.00 dB (M3c's gate) and 5.07 dB (OUTP), and with every wire resistor at 1 mohm
+4.82 dB, the capacitance-only figure. The whole gap is wire resistance; 5 dB needs 0.85 % less
+output noise at ff_hot. Three changes were tried, each measured with ``signoff sim`` of the ac and
+noise benches at tt and ff_hot on build/rc/figures_rc.toml:
+
+1. The 20 pF cap of the common-mode loop holds CMG to VDD at rf through a metal3 plate fed by a
+   0.5 um metal4 line, about 11 ohm west of the array. The line is now widened west of the caps
+   and strapped to the VDD trunk on metal5 with via4 every 8 um. The noise figure went from
+   4.339 to 4.336 dB at tt and from 5.040 to 5.037 dB at ff_hot (the first figures from an
+   rc-figures run of the layout without the strap that stopped before writing its table). Kept.
+2. Five via stacks in place of one on each head of the sense resistors, since a single stack put
+   about 20 ohm in series with OUTP's unit: 4.346 dB at tt and 5.050 dB at ff_hot, the least gain
+   0.10 dB lower and the outputs 1.07 dB apart at ff_hot. The wire resistance had raised the
+   sense network's load on the outputs, which the capacitance-only netlist does not hold either.
+   Reverted.
+3. Metal4 over M2's two 0.5 um gate lines with via3 along them (spans between the drain pillars
+   on the lower one): 4.340 dB at tt and 5.043 dB at ff_hot, gain 0.01 dB lower. The metal4 lies
+   under the VSS finger on metal5, and the capacitance it adds at M2's gate divides the signal
+   from Ccs as much as the resistance it removes cost. Reverted.
+
+Widening M3c's gate line between the hop and its cap ran into the MIM spacing of Cbalp's plate
+(1.2 um from a bottom plate) and was not drawn. The gain gap comes mostly from the contact and
+diffusion resistance inside the fingers (above), and the noise gap from gate lines whose
+capacitance counts as much as their resistance. The noise-figure work, which changes the noise
+sources themselves, takes both up on the rails this layout leaves.

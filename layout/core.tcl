@@ -638,6 +638,15 @@ proc cm_block {x0 y0} {
     cm_mim cm_cc 170.44 $yc 25 25 4 4 4.65 112.65 [dict get $cm_tracks CMO]
     cm_line VSS 112.5 3.5
     cm_line VDD 225.5 4.65
+    # the 20 pF cap holds CMG to VDD at rf; its VDD plate is a metal3 sheet fed by the 0.5 um
+    # metal4 line, which alone put about 11 ohm in series west of the array. West of the caps the
+    # line is widened between the VSS line and Cmid and strapped to the vdd trunk on metal5 (under
+    # the arrays the caps' metal4 leaves no room for via4)
+    cm_rect metal4 3.5 4.05 114.5 5.5
+    for {set x 10.0} {$x < 114.0} {set x [expr {$x + 8.0}]} {
+        cm_via via4 $x 4.775
+    }
+    cm_rect metal5 -12.0 3.65 114.5 5.65
     cm_line MID 99.0 111.85
     cm_line CMO 211.8 112.95
 
