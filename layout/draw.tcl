@@ -282,9 +282,7 @@ proc stack25 {x y} {
     rect via2 [expr {$x-0.34}] [expr {$y-0.34}] [expr {$x+0.34}] [expr {$y+0.34}]
     rect metal3 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
     rect via3 [expr {$x-0.36}] [expr {$y-0.36}] [expr {$x+0.36}] [expr {$y+0.36}]
-    rect metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
-    via via4 $x $y
-    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    m4_to_m5 $x $y
 }
 
 # body tie from a ring's metal1 to metal5, one cut a level because it carries no current
@@ -292,9 +290,7 @@ proc tie15 {x y} {
     rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
     via via1 $x $y
     stack24 $x $y
-    rect metal4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
-    via via4 $x $y
-    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    m4_to_m5 $x $y
 }
 
 # source bars up to a metal5 strap, half a tab step from the gate tabs and clear of the
