@@ -2,11 +2,11 @@ CUSP datasheet
 ==============
 
 CUSP is an inductorless balun LNA hard macro for 400 to 960 MHz on SKY130 at 1.8 V (1.62 to
-1.98 V, -40 to 85 C). It takes a 50 ohm single-ended input, AC coupled off chip, and gives 18 dB or
-more of differential voltage gain into a passive mixer. A common-gate stage sets the match and a
+1.98 V, -40 to 85 C). It takes a 50 ohm single-ended input, AC coupled off chip, and gives 18.0 dB
+or more of differential voltage gain into a passive mixer. A common-gate stage sets the match and a
 common-source stage of about twice its transconductance senses the same input, so the noise and
 distortion of the common-gate device cancel at the differential output. Both pfet loads are split
-into a plain and a boosted slice. A current-fed inverter of gain -2.5 (ff_hot) to -3.1 (ss_cold)
+into a plain and a boosted slice. A current-fed inverter of gain -2.5 (ff_hot) to -3.0 (ss_cold)
 drives the common-gate boosted slice and the input drives the common-source boosted slice at unity
 (double feedforward gain boosting). Most of the common-gate load is a supply slice whose gate is
 held to VSS in band, so supply ripple reaches both outputs alike and stays common mode. A
@@ -21,6 +21,15 @@ Figures are marked by their source:
   (results/schematic_figures.txt) or the model bench's own ac run;
 * model: the real-number model (model/cusp_model.sv) with parameters from the block benches of
   model/blocks.sp at the same corner, from the model bench of the same signoff run.
+
+Sign-off stays on the capacitance-only extraction. The same core on Magic's resistive extraction,
+which adds the wire, via and contact resistance, is recorded in results/rc_figures.txt by
+``make rc-figures`` (2026-12-24, ac, noise, psrr and rails benches at tt, ss_cold and ff_hot).
+There the least gain is 18.47 / 18.97 / 17.57 dB at tt / ss_cold / ff_hot, 0.42 to 0.66 dB under
+the capacitance-only figures, the noise figure 4.34 / 3.66 / 5.04 dB, 0.21 to 0.22 dB over them
+and 0.04 dB over the 5 dB limit at ff_hot, S11 -9.48 dB or less, and the supply inside the core
+drops at most 9.0 mV at tt (11.1 mV at ff_hot). The three misses stand open in signoff/pending;
+their causes are in the design notes.
 
 The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (ss, 1.62 V, -40 C)
 and ss_hot (ss, 1.62 V, 85 C) with high resistors and capacitors, ff_cold (ff, 1.98 V, -40 C) and
@@ -157,9 +166,9 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - 0.316
    * - ss_hot
      - 0.779
-     - 0.912
-     - 0.044
-     - 0.379
+     - 0.911
+     - 0.043
+     - 0.380
    * - ff_cold
      - 0.478
      - 0.905
@@ -169,7 +178,7 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - 0.478
      - 0.919
      - 0.344
-     - 0.372
+     - 0.371
    * - ss_cold_lowres
      - 0.665
      - 0.853
@@ -177,7 +186,7 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - 0.438
 
 The margin grows by about 18 ns for each extra cycle at the slow corners. FC_CYC 0 gives the
-fastest wake-up, with 44 ns of margin at ss_hot. FC_CYC 4 is the recommended setting: READY comes
+fastest wake-up, with 43 ns of margin at ss_hot. FC_CYC 4 is the recommended setting: READY comes
 about 0.94 us after EN with roughly 110 ns of margin at the slow corners. Values between 0 and 15
 follow the model's straight line between the two simulated ends and were not simulated on
 transistors. The model (model/cusp_model.sv) holds its output invalid for this delay after EN
@@ -201,27 +210,27 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - source
    * - differential gain, least over 400 to 960 MHz (dB)
      - >= 14
-     - 18.05 (ff_hot)
-     - 19.08
-     - 19.71 (ss_cold)
+     - 18.00 (ff_hot)
+     - 19.01
+     - 19.63 (ss_cold)
      - extracted
    * - noise figure at 900 MHz (dB)
      - <= 5
-     - 3.43 (ss_cold)
-     - 4.09
-     - 4.80 (ff_hot)
+     - 3.45 (ss_cold)
+     - 4.11
+     - 4.82 (ff_hot)
      - extracted
    * - S11, largest over 400 to 960 MHz (dB)
      - <= -8
-     - -9.70 (ff_cold)
-     - -9.17
-     - -8.86 (ss_cold_lowres)
+     - -9.58 (ff_cold)
+     - -9.07
+     - -8.77 (ss_cold_lowres)
      - extracted
    * - 900 MHz gain over supply gain at 1 and 10 MHz (dB)
      - >= 18
-     - 33.79 (ff_hot)
-     - 35.85
-     - 42.88 (ss_hot)
+     - 33.80 (ff_hot)
+     - 35.90
+     - 43.12 (ss_hot)
      - extracted, least sample
    * - common-mode loop phase margin (deg)
      - >= 50
@@ -250,20 +259,20 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
    * - noise figure at 900 MHz, stretch (dB)
      - <= 3.5 at tt
      - 
-     - 4.09, missed
+     - 4.11, missed
      - 
      - extracted
    * - IIP3, two tones at 900 and 920 MHz, stretch (dBm)
      - >= -15 at tt
      - 
-     - -3.63
+     - -3.56
      - 
      - extracted
    * - whole circuit woken by the sequencer, gain at 900 MHz (dB)
      - >= 14
-     - 18.12 (ff_hot)
-     - 19.16
-     - 19.82 (ss_cold)
+     - 18.07 (ff_hot)
+     - 19.09
+     - 19.74 (ss_cold)
      - extracted
    * - inverter loop phase margin (deg)
      - >= 50
@@ -303,51 +312,52 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - extracted
    * - READY after settling, project's own (us)
      - >= 0
-     - 0.044 (ss_hot, FC_CYC 0)
+     - 0.043 (ss_hot, FC_CYC 0)
      - 0.196 / 0.438
-     - 0.438 (ss_cold_lowres, FC_CYC 15)
+     - 0.438 (tt, FC_CYC 15)
      - extracted
    * - least real input admittance, 1 MHz to 20 GHz, project's own (mS)
      - > 0
-     - 14.97 (ss_hot)
-     - 17.04
+     - 14.98 (ss_hot)
+     - 17.05
      - 20.24 (ff_cold)
      - extracted
    * - supply-to-differential gain, largest over 400 to 960 MHz, project's own (dB)
      - <= -10
-     - -23.90 (ff_hot)
-     - -17.66
-     - -12.00 (ss_cold_lowres)
+     - -23.96 (ff_hot)
+     - -17.77
+     - -11.96 (ss_cold_lowres)
      - extracted, worst sample
    * - output amplitude balance, worst over 400 to 960 MHz, project's own (dB)
      - <= 1
-     - 0.20 (ss_cold_lowres)
-     - 0.29
-     - 0.75 (ss_hot)
+     - 0.22 (ss_cold_lowres)
+     - 0.28
+     - 0.76 (ff_cold)
      - extracted
    * - output phase from antiphase, worst over 400 to 960 MHz, project's own (deg)
      - <= 10
-     - 5.6 (ss_cold_lowres)
-     - 7.3
+     - 5.7 (ss_cold_lowres)
+     - 7.4
      - 8.1 (ss_cold)
      - extracted
    * - S11 with 0.2 pF at RFIN, largest over 400 to 960 MHz, project's own (dB)
      - <= -8
-     - -9.10 (ff_cold)
-     - -8.58
-     - -8.31 (ss_cold_lowres)
+     - -8.99 (ff_cold)
+     - -8.49
+     - -8.22 (ss_cold_lowres)
      - extracted
 
 Where two tt figures are given they are for FC_CYC 0 and 15. The psrr samples spread by a standard
-deviation of 0.56 to 1.39 dB about their corner's mean (37.2 dB at tt, 34.5 dB at ff_hot), the
-supply_band samples by 0.85 to 1.59 dB (-20.4 dB at tt, -14.9 dB at ss_cold_lowres). The noise figure is
-referred to a 290 K source with a noiseless source resistor, so it holds at -40 and 85 C. The
-IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt, extracted) gives -3.47 to -3.86 dBm from -45
-to -25 dBm per tone, with a third-order slope of 3.04, and -3.08 dBm at -20 dBm.
+deviation of 0.58 to 1.43 dB about their corner's mean (37.3 dB at tt, 34.5 dB at ff_hot), the
+supply_band samples by 0.86 to 1.63 dB (-20.5 dB at tt, -14.8 dB at ss_cold_lowres). The noise
+figure is referred to a 290 K source with a noiseless source resistor, so it holds at -40 and
+85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt, extracted) gives -3.42 to
+-3.79 dBm from -45 to -25 dBm per tone, with a third-order slope of 3.04, and -3.05 dBm at
+-20 dBm.
 
 The schematic core gives 18.85 to 21.14 dB of gain, 3.30 to 4.66 dB of noise figure (3.96 dB at tt)
-and -10.84 to -9.95 dB of S11, so the drawn core costs 0.8 to 1.4 dB of gain, 0.1 dB of noise
-figure and about 1 dB of S11 (results/schematic_figures.txt). The in-band supply match was set on
+and -10.84 to -9.95 dB of S11, so the drawn core costs 0.8 to 1.5 dB of gain, 0.15 dB of noise
+figure and about 1.2 dB of S11 (results/schematic_figures.txt). The in-band supply match was set on
 the extraction, whose wiring and junctions the schematic only estimates. On the schematic one of
 the 120 supply_band samples reaches -8.6 dB (ss_cold_lowres), so the row holds for the drawn
 core only.
@@ -421,19 +431,19 @@ ac bench, rows balance_db and balance_deg).
      - ff_hot
      - ss_cold_lowres
    * - amplitude (dB)
-     - 0.29
-     - 0.58
+     - 0.28
+     - 0.59
      - 0.75
-     - 0.75
-     - 0.38
-     - 0.20
+     - 0.76
+     - 0.37
+     - 0.22
    * - phase from antiphase (deg)
-     - 7.3
-     - 8.1
      - 7.4
+     - 8.1
+     - 7.5
      - 6.9
-     - 6.6
-     - 5.6
+     - 6.7
+     - 5.7
 
 The amplitude difference is largest in the lower half of the band and the phase error at its top,
 where the inverter's delay on the common-gate boost path is left.
@@ -446,10 +456,10 @@ supply ripple becomes source-gate ripple on M4b and reaches OUTN at about 1.7 ti
 slice of the common-gate load (M3c, 26 of its 38 fingers) has its gate held to VSS above about
 50 MHz, so the same ripple reaches OUTP alike, and it leaves the core as common mode. The curve
 below is the supply-to-differential gain of the 20 mismatch samples at three corners (extracted,
-psrr bench). Over 400 to 960 MHz it stays at -14.9 dB or less at the five corners and at
--12.0 dB or less at the crossing ss_cold_lowres, so the 900 MHz gain stands 29.8 dB or more above
+psrr bench). Over 400 to 960 MHz it stays at -15.0 dB or less at the five corners and at
+-12.0 dB or less at the crossing ss_cold_lowres, so the 900 MHz gain stands 29.7 dB or more above
 it. Below the band, where the coupled gates' high-pass corners
-lie, it rises to -9.4 dB near 67 MHz (ff_cold), which no row bounds. At 1 and 10 MHz the 900 MHz
+lie, it rises to -9.5 dB near 67 MHz (ff_cold), which no row bounds. At 1 and 10 MHz the 900 MHz
 gain stands 33.8 dB or more above it (psrr row).
 
 .. image:: supply.png
@@ -457,11 +467,11 @@ gain stands 33.8 dB or more above it (psrr row).
 Integration notes
 -----------------
 
-* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -9.10 to -8.31 dB
+* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -8.99 to -8.22 dB
   (ss_cold_lowres), which the project's row s11_pad holds at -8 dB or less at every corner, and the
-  noise figure is 3.48 to 4.87 dB (ff_hot), 4.16 dB at tt (``make pad-figures``,
+  noise figure is 3.50 to 4.89 dB (ff_hot), 4.18 dB at tt (``make pad-figures``,
   results/pad_figures.txt, extracted). The pad and its ESD must therefore add 0.2 pF or less.
-* Output common mode. OUTP and OUTN sit at 0.8 V at tt and 0.60 to 0.88 V over the corners and
+* Output common mode. OUTP and OUTN sit at 0.79 V at tt and 0.60 to 0.89 V over the corners and
   the crossing (extracted, wake bench), since the reference is the bias current in res_high_po. The
   benches' mixer switches have gate and source at 0 V and draw no DC current. A mixer biased
   otherwise must be AC coupled.
@@ -528,7 +538,8 @@ Curves
 ------
 
 ``make plots`` writes these, and the supply curve shown with the supply rejection above, from the
-run folders of the last ``signoff run signoff/cusp.toml`` (extracted core).
+run folders of a ``signoff run signoff/cusp.toml`` (extracted core); the ones here are from the
+clean-clone CI run of commit de8a63b.
 
 .. image:: gain_s11.png
 

@@ -418,14 +418,19 @@ to 0.66 dB under the capacitance-only figure against 0.3 dB, and the noise figur
 the resistive extraction, against 0.28 and 0.37 dB; the balance rows judge the capacitance-only
 extraction.
 
-A noise run of the ff_hot resistive netlist with every contribution written out (ngspice noise
-with one point a summary) puts 10.6 % of the output noise in extracted wires: M2's gate lines
-2.7 %, VDD 1.6 %, M3c's gate 1.3 %, VSS 1.2 %, OUTP 0.8 %, M4b's gate 0.6 %. In copies of that
-netlist with one net's wire resistors set to 1 mohm, the noise figure was 4.95 dB (M2's gate),
-4.96 dB (VSS), 5.00 dB (M3c's gate) and 5.07 dB (OUTP), and with every wire resistor at 1 mohm
-4.82 dB, the capacitance-only figure. The whole gap is wire resistance; 5 dB needs 0.85 % less
-output noise at ff_hot. Three changes were tried, each measured with ``signoff sim`` of the ac and
-noise benches at tt and ff_hot on build/rc/figures_rc.toml:
+A noise run of the ff_hot resistive netlist with every contribution written out (ngspice noise with
+one point a summary) puts 10.6 % of the output noise in the extracted resistors: M2's gate net 2.7
+%, VDD 1.6 %, M3c's gate 1.3 %, VSS 1.2 %, OUTP 0.8 %, M4b's gate 0.6 %. In copies of that netlist
+with one net's extracted resistors set to 1 mohm, the noise figure was 4.95 dB (M2's gate), 4.96 dB
+(VSS), 5.00 dB (M3c's gate) and 5.07 dB (OUTP), and with every extracted resistor at 1 mohm 4.82 dB,
+the capacitance-only figure. The whole gap is extracted resistance; 5 dB needs 0.85 % less output
+noise at ff_hot. Split further by place and value: M2's metal gate lines alone give 5.02 dB, while
+the 1,267 resistors of 90 ohm or more on M2's gate net, the poly that joins the fingers' gates to
+their contacts, give 4.95 dB; the VSS resistors over M2's row, its source contacts and diffusion
+among them, give 4.97 dB. Most of the gap therefore sits inside M2's fingers, in gate and source
+contact resistance that the transistor model does not hold, and not in the wires that this layout
+can widen. Three changes were tried, each measured with ``signoff sim`` of the ac and noise benches
+at tt and ff_hot on build/rc/figures_rc.toml:
 
 1. The 20 pF cap of the common-mode loop holds CMG to VDD at rf through a metal3 plate fed by a
    0.5 um metal4 line, about 11 ohm west of the array. The line is now widened west of the caps

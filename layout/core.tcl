@@ -639,7 +639,7 @@ proc cm_block {x0 y0} {
     cm_line VSS 112.5 3.5
     cm_line VDD 225.5 4.65
     # the 20 pF cap holds CMG to VDD at rf; its VDD plate is a metal3 sheet fed by the 0.5 um
-    # metal4 line, which alone put about 11 ohm in series west of the array. West of the caps the
+    # metal4 line, about 11 ohm at 0.047 ohm/sq west of the array. West of the caps the
     # line is widened between the VSS line and Cmid and strapped to the vdd trunk on metal5 (under
     # the arrays the caps' metal4 leaves no room for via4)
     cm_rect metal4 3.5 4.05 114.5 5.5

@@ -6,7 +6,7 @@ off chip, and drives a passive mixer differentially. A common-gate stage (M1) se
 common-source stage (M2) of about twice its transconductance senses the same input, so the noise
 and distortion of M1 cancel in the differential output. Both loads are pfet_01v8 current sources.
 Each is split into a plain slice and a boosted slice, driven in double feedforward: a
-current-fed inverter of gain -2.5 (ff_hot) to -3.1 (ss_cold), as the extracted ac runs of the
+current-fed inverter of gain -2.5 (ff_hot) to -3.0 (ss_cold), as the extracted ac runs of the
 signoff run print it, drives the common-gate boosted slice, and the input drives the common-source
 boosted slice at unity. Most of the common-gate load is a supply slice (M3c) whose gate is held
 to VSS in band, so supply ripple reaches OUTP as it reaches OUTN through the common-source boosted
@@ -43,6 +43,13 @@ The core (signal path, common-mode loop and switches) is drawn by layout/core.tc
 (the kit's KLayout deck and Magic's full rules) and LVS in `signoff run signoff/core.toml`, which
 ends SIGNOFF PASS with core_gain met on the extracted core.
 
+Sign-off stays on the capacitance-only extraction. The core's figures on Magic's resistive
+extraction, beside the capacitance-only ones at tt, ss_cold and ff_hot, are in
+results/rc_figures.txt from `make rc-figures` (2026-12-24): the least gain is 0.42 to 0.66 dB
+lower (17.57 dB at ff_hot), the noise figure 0.21 to 0.22 dB higher (5.04 dB at ff_hot, over
+the 5 dB limit), S11 -9.48 dB or less, and the supply inside the core drops at most 9.0 mV at
+tt. Those misses stand open in signoff/pending, with their causes in the design notes.
+
 The three columns come from these runs, all on the same sources:
 
 - extracted: `signoff run signoff/cusp.toml` in `bash .ci/run` on a clean clone, which simulates
@@ -58,24 +65,24 @@ Ranges are over the five corners and the crossing ss_cold_lowres.
 
 | figure | limit of the specification | model | schematic | extracted |
 |---|---|---|---|---|
-| differential gain, 400 to 960 MHz | 14 dB or more | 18.9 to 21.3 dB at 900 MHz | 18.8 (ff_hot) to 21.1 dB | 18.1 (ff_hot) to 19.7 dB |
+| differential gain, 400 to 960 MHz | 14 dB or more | 18.9 to 21.3 dB at 900 MHz | 18.8 (ff_hot) to 21.1 dB | 18.0 (ff_hot) to 19.6 dB |
 | model gain against the schematic | within 0.5 dB | 0.063 to 0.164 dB (ss_cold_lowres) | | |
-| noise figure at 900 MHz | 5 dB or less | 3.30 to 4.66 dB | 3.30 to 4.66 dB (ff_hot) | 3.43 to 4.80 dB (ff_hot) |
-| noise figure at tt (stretch) | 3.5 dB or less | 3.96 dB | 3.96 dB, missed | 4.09 dB, missed |
-| S11, 400 to 960 MHz | -8 dB or less | | -10.8 to -9.95 dB (ss_cold_lowres) | -9.70 to -8.86 dB (ss_cold_lowres) |
-| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.29 dB (ss_cold_lowres) or less | -8.31 dB (ss_cold_lowres) or less |
+| noise figure at 900 MHz | 5 dB or less | 3.30 to 4.66 dB | 3.30 to 4.66 dB (ff_hot) | 3.45 to 4.82 dB (ff_hot) |
+| noise figure at tt (stretch) | 3.5 dB or less | 3.96 dB | 3.96 dB, missed | 4.11 dB, missed |
+| S11, 400 to 960 MHz | -8 dB or less | | -10.8 to -9.95 dB (ss_cold_lowres) | -9.58 to -8.77 dB (ss_cold_lowres) |
+| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.29 dB (ss_cold_lowres) or less | -8.22 dB (ss_cold_lowres) or less |
 | least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.3 mS (ss_hot) or more | 15.0 mS (ss_hot) or more |
 | 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.3 dB or more, no mismatch | 35.1 dB (ff_hot, 20 samples) or more | 33.8 dB (ff_hot, 20 samples) or more |
 | supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -8.6 dB (ss_cold_lowres, 1 of 120 samples over -10 dB) | -12.0 dB (ss_cold_lowres, 20 samples) or less |
-| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 0.80 dB (ff_cold) or less | 0.75 dB (ss_hot) or less |
+| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 0.80 dB (ff_cold) or less | 0.76 dB (ff_cold) or less |
 | output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 5.0 degrees (ss_cold_lowres) or less | 8.1 degrees (ss_cold) or less |
 | common-mode loop phase margin | 50 degrees or more | | 67.2 to 77.8 degrees | 66.0 (ss_cold) to 77.0 degrees |
 | inverter loop phase margin | 50 degrees or more | | 101 degrees or more | 101 degrees (ss_cold_lowres) or more |
 | supply power at typical | 18 mW or less | 12.3 mW | 12.3 mW | 12.3 mW |
-| common mode within 2 % after enable | 2 us or less | 0.48 to 0.98 us (from the extracted wake runs) | 0.46 to 0.97 us | 0.48 to 0.98 us (ss_cold, FC_CYC 15) |
-| common mode settled before READY | 0 us or more (own row) | | 0.061 us (ss_hot, FC_CYC 0) or more | 0.044 us (ss_hot, FC_CYC 0) or more |
+| common mode within 2 % after enable | 2 us or less | 0.48 to 0.97 us (from the extracted wake runs) | 0.46 to 0.97 us | 0.48 to 0.97 us (ss_cold, FC_CYC 15) |
+| common mode settled before READY | 0 us or more (own row) | | 0.061 us (ss_hot, FC_CYC 0) or more | 0.043 us (ss_hot, FC_CYC 0) or more |
 | power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.021 uA (VDD only) | 0.027 uA | 0.030 uA |
-| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.9 dB (ff_hot) or more, 20.2 dB at tt | 18.1 dB (ff_hot) or more, 19.2 dB at tt |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.9 dB (ff_hot) or more, 20.2 dB at tt | 18.1 dB (ff_hot) or more, 19.1 dB at tt |
 | IIP3, two tones at typical | -15 dBm or better (stretch) | | | -3.6 dBm |
 | sequencer testbench, failed checks | none | | | 0, RTL and gate netlist in Icarus |
 | sequencer reset test, unknown outputs | none | | | 0, RTL and gate netlist in Icarus |
@@ -130,7 +137,7 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | folder | contents |
 |---|---|
 | circuits/ | one block a file: cg_stage, cs_stage, loads, ff_inv, cmfb, switches, bias; core, lna and cusp instantiate them; lna.spice holds the estimated wires between core and bias |
-| layout/ | core.tcl draws the core with the kit's Magic device generators, extract.tcl writes its simulation netlist, png.py its picture |
+| layout/ | core.tcl places and wires the core, draw.tcl holds the drawing procedures it sources (rectangles, vias, devices through the kit's Magic generators, MIM and resistor units, wires and supply stacks), extract.tcl writes its simulation netlist, png.py its picture |
 | rtl/ | cusp_seq.sv, its synthesis script and the converter from Yosys JSON to SPICE |
 | model/ | cusp_model.sv, its block benches (blocks.sp), the model bench (bench.py, model_tb.sv) and the wake-up delay table |
 | flow/ | run.sh with the ORFS configuration, constraints and the four-corner timing script |
@@ -140,9 +147,17 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 552 s of wall time, and held to two
-cores (`taskset -c 0,1`, which signoff takes as its pool) 1944 s, both on commit 8954708 with an
-empty HOME. Both configurations ended SIGNOFF PASS each time. The twelve wake transients on the
-extracted core take most of the time, and they need the 0.1 ns step bound (see the design notes).
-signoff/pending holds one row of the project's own: S11 with the pad at the crossing ss, 1.62 V,
-85 C with low resistors and capacitors, which is not a sign-off corner (doc/crossings.rst).
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 671 s of wall time on commit
+de8a63b, and held to two cores (`taskset -c 0,1`, which signoff takes as its pool) 2123 s on
+commit 3a96ea8, which adds only the values and wake-up delays recorded from the first run; both
+with an empty HOME. Both configurations ended SIGNOFF PASS each time, and the two runs' values
+agree to four significant digits or better (the order of the extraction's capacitor cards varies
+from run to run, and with it the last digits). The twelve wake transients on the extracted core take most of the time, and
+they need the 0.1 ns step bound (see the design notes).
+
+signoff/pending holds four rows of the project's own: S11 with the pad at the crossing ss,
+1.62 V, 85 C with low resistors and capacitors, which is not a sign-off corner
+(doc/crossings.rst), and three figures of the resistive extraction (`make rc-figures`): the
+noise figure at ff_hot, 0.04 dB over the 5 dB limit, and the gain and noise figure against the
+capacitance-only ones, 0.42 to 0.66 dB and 0.21 to 0.22 dB apart against 0.3 and 0.1 dB. Each
+has its cause and its attempts in the design notes.
