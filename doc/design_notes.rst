@@ -435,13 +435,14 @@ at tt and ff_hot on build/rc/figures_rc.toml:
 1. The 20 pF cap of the common-mode loop holds CMG to VDD at rf through a metal3 plate fed by a
    0.5 um metal4 line, about 11 ohm west of the array. The line is now widened west of the caps
    and strapped to the VDD trunk on metal5 with via4 every 8 um. The noise figure went from
-   4.339 to 4.336 dB at tt and from 5.040 to 5.037 dB at ff_hot (the first figures from an
-   rc-figures run of the layout without the strap that stopped before writing its table). Kept.
+   4.339 to 4.336 dB at tt and from 5.04 (read to two decimals) to 5.037 dB at ff_hot; the first
+   figures are from an rc-figures run of the layout without the strap that stopped before writing
+   its table. Kept.
 2. Five via stacks in place of one on each head of the sense resistors, since a single stack put
    about 20 ohm in series with OUTP's unit: 4.346 dB at tt and 5.050 dB at ff_hot, the least gain
-   0.10 dB lower and the outputs 1.07 dB apart at ff_hot. The wire resistance had raised the
-   sense network's load on the outputs, which the capacitance-only netlist does not hold either.
-   Reverted.
+   0.10 (tt) to 0.13 dB (ff_hot) lower and the outputs 1.07 dB apart at ff_hot. The wire
+   resistance had raised the resistance of the sense network that loads the outputs at rf, and
+   the capacitance-only netlist holds no such wire resistance either. Reverted.
 3. Metal4 over M2's two 0.5 um gate lines with via3 along them (spans between the drain pillars
    on the lower one): 4.340 dB at tt and 5.043 dB at ff_hot, gain 0.01 dB lower. The metal4 lies
    under the VSS finger on metal5, and the capacitance it adds at M2's gate divides the signal
