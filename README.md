@@ -150,8 +150,8 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 671 s of wall time on commit
 de8a63b, and held to two cores (`taskset -c 0,1`, which signoff takes as its pool) 2123 s on
 commit 3a96ea8, which adds only the values and wake-up delays recorded from the first run; both
-with an empty HOME. A last 8-core run on ef3ccdd, which changes only documents and results, took
-726 s. Both configurations ended SIGNOFF PASS each time, and the two runs' values
+with an empty HOME. A last 8-core run on ef3ccdd, which changes documents, results, the pending
+list and one comment of the layout script, took 726 s. Both configurations ended SIGNOFF PASS each time, and the two runs' values
 agree to four significant digits or better (the order of the extraction's capacitor cards varies
 from run to run, and with it the last digits). The twelve wake transients on the extracted core take most of the time, and
 they need the 0.1 ns step bound (see the design notes).
