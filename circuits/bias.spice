@@ -33,7 +33,7 @@ xrcgfilter cgreplica VCG VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm
 xccg VCG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF, also the rf ground of the m1 gate
 
 * input sink replica
-xnb5 b5replica b5replica b5source VSS sky130_fd_pr__nfet_01v8 w=15 l=0.25 nf=6 ad=2.48 as=2.48 pd=20.2 ps=20.2 $ m5 / 20 in its own 2.5 um fingers
+xnb5 b5replica b5replica b5source VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=2 ad=0.83 as=0.83 pd=6.7 ps=6.7 $ m5 / 20 in its own 2.5 um fingers
 xrb5 b5source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.0 $ 5.8 kohm, 20 x 291 ohm
 xrb5filter b5replica VB5 VSS sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kohm
 xcb5 VB5 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 m=6 $ 10 pF
@@ -56,7 +56,7 @@ xpboostcg cgreplica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=
 xnboostcg cgreplica cgboost cgboostsource VSS sky130_fd_pr__nfet_01v8 w=87.5 l=0.25 nf=35 ad=14.4 as=14.4 pd=117 ps=117 $ five m1 replicas
 xrboostcg cgboostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.2 m=5 $ five copies of the source resistor
 xpboostb5 b5replica pboost VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=55 ad=32.5 as=32.5 pd=240 ps=240 $ 5 x 11 units
-xnboostb5 b5replica b5boost b5boostsource VSS sky130_fd_pr__nfet_01v8 w=75 l=0.25 nf=30 ad=12.4 as=12.4 pd=101 ps=101 $ five m5 replicas
+xnboostb5 b5replica b5boost b5boostsource VSS sky130_fd_pr__nfet_01v8 w=25 l=0.25 nf=10 ad=4.13 as=4.13 pd=33.6 ps=33.6 $ five m5 replicas
 xrboostb5 b5boostsource VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24.0 m=5 $ five copies of the degeneration
 
 * fast-charge switches

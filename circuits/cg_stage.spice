@@ -7,8 +7,10 @@
 * 2.5 um fingers keep the gate resistance times gm near 0.01
 xm1 OUTP VCG RFIN VSS sky130_fd_pr__nfet_01v8 w=360 l=0.25 nf=144 ad=52.2 as=53.03 pd=401.8 ps=407.4
 
-* m5 sink, l=0.25 and wide for a 0.1 V vdsat under the 0.29 V drop of its degeneration
-xm5 RFIN VB5 SINK VSS sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
+* m5 sink, l=0.25, 100 um: its drain is on rfin, and at 300 um its junction and gate overlap
+* took 0.09 pF of the input's capacitance; its vdsat of 0.10 to 0.16 V still leaves 80 mV of
+* saturation at ff_hot and ss_cold_lowres under the 0.29 V drop of its degeneration
+xm5 RFIN VB5 SINK VSS sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=40 ad=16.5 as=17.23 pd=113.2 ps=118.8
 
 * degeneration, two 582 ohm in parallel (291 ohm) to cut the uncancelled sink noise
 xrdeg1 SINK VSS VSS sky130_fd_pr__res_high_po w=5.73 l=8.98

@@ -27,9 +27,11 @@ xrg4 CMG G4B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrg3a CMG G3A VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xcg3a G3A VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=11.5
 
-* output time constants, equal for the signal: about 0.8 pF on outn and 0.12 pF on outp
+* output time constants, equal for the signal: about 0.84 pF on outn and 0.12 pF on outp
 * outn's cap returns to vdd, because outn carries about 1.7 times the supply ripple and a cap
 * to vss would slow its ripple against outp's; outp's returns to vss for the opposite reason
-xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=13
+* l=14 (from 13) since the narrower m5 left outn 1.03 dB above outp at 960 MHz at ss, 85 C
+* with low res and cap; the extra 60 fF brings that to 0.89 dB and the worst phase to 7.1 degrees
+xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=14
 xcbalp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=10
 .ends loads

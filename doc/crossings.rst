@@ -1246,3 +1246,10 @@ S11 with the pad misses at ss_hot_lowres, where the real input conductance falls
 beside 2.5 pF of input capacitance. The same run on the core before the margins change gave
 -7.75 dB. The miss is listed in signoff/pending. The supply and balance figures were not run with
 mismatch here.
+
+After the noise-figure work (the sink M5 at 100 um, Cbaln 14 um long), the ac bench ran again on
+the extracted core at ss_hot_lowres through the same scratch configuration (``signoff sim
+build/crossings/cross.toml ac --corner ss_hot_lowres --samples 0``): least gain 17.61 dB, S11
+-8.92 dB, S11 with 0.2 pF -8.32 dB, now met, and the outputs 0.89 dB and 4.2 degrees apart. Only
+the ac bench was rerun there; the psrr, noise, loops and wake benches and the other crossings were
+not.

@@ -453,3 +453,82 @@ Widening M3c's gate line between the hop and its cap ran into the MIM spacing of
 diffusion resistance inside the fingers (above), and the noise gap from gate lines whose
 capacitance counts as much as their resistance. The noise-figure work, which changes the noise
 sources themselves, takes both up on the rails this layout leaves.
+
+Typical noise figure
+--------------------
+The stretch row asks for 3.5 dB at 900 MHz at tt on the extracted core. The core as the supply
+network left it gave 4.11 dB there (F - 1 = 1.58) and 4.82 dB at ff_hot, 0.18 dB under the 5 dB
+limit. 3.5 dB needs F - 1 = 1.24, 0.34 less. The shares of F - 1 at tt on the schematic (``make
+noise-shares corner=tt``, F - 1 = 1.49) were M3 0.43, M2 0.36, M5 with its degeneration 0.19, M4
+0.16, the sense resistors 0.13, the inverter 0.10 and M1 0.07. What holds each of them:
+
+- M3. Its three slices share CMG's gate voltage, so their transconductance per current is fixed
+  (7.7 per volt at tt), and their current is M1's, which the match sets: 7.9 mS in all. The
+  boosted and supply slices must keep 6.7 mS of it, because OUTP's supply injection has to equal
+  M4b's on OUTN (supply_band). Only the plain slice's 1.25 mS, 0.07 of F - 1, is free of that.
+- The sink. Its noise current is close to that of its degeneration, so it falls only with a
+  larger drop, and the drop sits below the 0.8 V output common mode that the specification sets.
+  1.3 times the degeneration (378 ohm) on the schematic gave 0.06 dB less at tt, took M1's drain
+  room at ss_cold_lowres to 0.14 V, S11 with the pad 0.53 dB up and the schematic supply_band at
+  ss_cold_lowres to -5.7 dB. A resistor in place of M5 gave 0.06 to 0.12 dB less and a better
+  S11 on the schematic, but the specification names an nfet current sink, so it was not taken.
+- M2 and M4. More of either costs power and input capacitance (design review R25); the S11 row
+  with the pad, 0.22 dB inside its limit at ss_cold_lowres on the extraction, leaves almost no
+  room for that.
+- The inverter. Its noise reaches OUTP in proportion to the boost, which is already near the
+  best split between boost and inverter noise; less of it needs more current and more gate
+  capacitance on RFIN.
+- The sense resistors. They are most of each output's load conductance. Longer ones give more
+  gain and less noise, but raise OUTP's time constant more than OUTN's and return more current
+  through M1's output conductance to the input.
+
+Three attempts were run. Each was applied to a copy of the tree and measured with ``signoff sim
+signoff/cusp.toml noise ac psrr loops --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_lowres
+-j 8`` on the extraction (after ``make layout``), or with ``--schematic`` where marked, and S11
+and balance at the crossing with ``signoff sim build/crossings/cross.toml ac --corner
+ss_hot_lowres --samples 0``. The figures are nf at tt and ff_hot, S11 and S11 with 0.2 pF at
+ss_hot, the worst supply_band sample, the worst balance over the corners and the power at tt
+(supply current in an operating point of the ac deck on the schematic). Before the attempts:
+4.11 / 4.82 dB, -8.82 / -8.24 dB, -11.96 dB, 0.77 dB and 8.1 degrees, 12.28 mW, and at the
+crossing S11 with the pad -7.84 dB and balance 0.97 dB.
+
+1. The sink M5 from 300 to 100 um (its replica and fast-charge copies with it). Its drain is on
+   RFIN, and at 300 um its junction and overlap took 0.09 pF of the input capacitance (2.15 to
+   2.05 pF at 900 MHz at tt on the schematic). Its vdsat rises to 0.10 to 0.16 V and leaves at
+   least 80 mV of saturation (ff_hot, ss_cold_lowres). On the extraction: 4.03 / 4.74 dB,
+   -9.27 / -8.65 dB, -11.97 dB, 0.83 dB and 8.2 degrees, 12.28 mW; at the crossing S11 with the
+   pad -8.29 dB, met, but the outputs 1.03 dB apart at 960 MHz (OUTN above OUTP). Cbaln went
+   from 13 to 14 um long (60 fF more on OUTN) to bring that back: 4.04 / 4.75 dB, -9.31 /
+   -8.69 dB, -12.21 dB, 0.73 dB and 7.1 degrees, and at the crossing -8.32 dB and 0.89 dB.
+   Kept. The sink's share of F - 1 went from 0.19 to 0.17 on the schematic.
+2. Sense resistors from 5.77 to 7.21 um (1.25 squares), on attempt 1 before the Cbaln change:
+   3.99 / 4.69 dB, -9.18 / -8.57 dB, -12.66 dB, but 0.99 dB (ff_cold, OUTP above OUTN at
+   400 MHz) and 9.6 degrees (ss_cold), each at the edge of its 1 dB and 10 degree limits. Each
+   retune traded one limit for another: Cbaln at 14.4 um gave 7.9 degrees but 1.03 dB (and failed
+   DRC beside the cs load's gate line); moving three fingers a cell of the cs load from M4a to
+   M4b gave 0.96 dB but a supply_band of -10.3 dB; Cbalp at 5 um gave 6.3 degrees but 1.08 dB and
+   -9.4 dB. Longer rs2 units alone would centre the balance (on the schematic 7.21 and 8.66 um
+   gave 0.60 dB), but the five units are one kit array of one length. At 1.15 times with Cbaln
+   at 14 um: 4.01 / 4.72 dB, -9.25 / -8.63 dB, -13.10 dB, 0.91 dB and 7.9 degrees, 0.03 dB
+   better than attempt 1 for 0.18 dB of balance margin. Not kept.
+3. Power into the noise sources, on the schematic of the kept design (4.04 / 4.75 dB extracted
+   against 3.89 / 4.59 dB schematic, and -8.69 against -9.90 dB of S11 with the pad at ss_hot;
+   the estimates below add those offsets). M2 and M4 1.2 times (M2 360 um, M4a 108 um, M4b
+   444 um, Ccs six units): 3.76 / 4.44 dB, S11 -9.89 / -9.21 dB, 13.85 mW, balance 0.91 dB, so
+   about 3.91 dB and -8.00 dB on the extraction, S11 with the pad at its limit. The inverter 1.5 times
+   (mn 90 um, mp 67.5 um, md 18.2 um in seven fingers, feed 120 um, its bias mirror 105 and
+   12 um): 3.85 / 4.57 dB, -10.29 / -9.57 dB, 13.19 mW, so about 4.00 dB and -8.35 dB. Both:
+   3.73 / 4.42 dB, -9.56 / -8.92 dB, 14.76 mW, so about 3.88 dB and -7.70 dB. The schematic's
+   supply_band (worst at ss_cold_lowres, where the schematic misses; design review R40) was
+   -8.40, -9.85 and -8.80 dB against -9.27 dB for the kept design. Not drawn: the best of them
+   stays 0.38 dB over the stretch goal and misses S11 with the pad by 0.3 dB.
+
+The stretch goal is out of reach on this architecture. The kept core is 0.54 dB over it (F - 1
+of 1.53 against 1.24). The shares that are left are each held by a binding row or a fixed
+choice: M3 by the supply match and M1's current, the sink by the 0.8 V common mode and the nfet
+sink of the specification, M2, M4 and the inverter by S11 with the pad. The best attempt,
+putting 2.5 mW of the 5.7 mW of power room into M2, M4 and the inverter, reaches about 3.88 dB
+and gives up the S11 row; the rest of the power room cannot be spent without more input
+capacitance. The row stays printed as unmet and stands in signoff/pending. The nf row at ff_hot
+went from 0.18 to 0.25 dB of margin on the extraction, and on the resistive extraction (``make
+rc-figures``, results/rc_figures.txt) from 5.04 dB, a miss, to 4.96 dB.

@@ -42,9 +42,9 @@ proc rf_rows {xmid} {
     dict set net outn_high [bars_to_m4 $m2 odd stack24w]
     dict set net vss_m2 [bars_to_m5 $m2 even]
 
-    # cg sink
+    # cg sink, 100 um in four cells of ten fingers
     set items {}
-    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m5_$k 75 0.25 30 VB5] }
+    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m5_$k 25 0.25 10 VB5] }
     set m5 [row $xmid $y5 0 $items]
     set ry5 [dict get [lindex $m5 0] ry]
     foreach side {1 -1} { tabs_to_line $m5 VB5 [expr {$y5 + $side * ($ry5 + 1.0)}] $side }
@@ -293,7 +293,8 @@ proc rf_wires {} {
 
     # outn's time-constant cap below the cs load, top plate up to the outn bus, bottom plate
     # down to the vdd bus
-    set cbaln [mim cbaln 150.0 35.0 30 13 1 0]
+    # top edge kept at least 1.34 um below the cs load's lower gate line (capm.11), so it grows downward
+    set cbaln [mim cbaln 150.0 35.3 30 14 1 0]
     vwire metal4 150.0 [expr {[lindex $cbaln 3] - 1.0}] $yon 0.5
     vwire metal4 165.67 5.5 30.0 0.5
 

@@ -33,7 +33,7 @@ xbias vdd 0 ibias vcg vb5 vb2 vpb vtail iref irep ena enb fc fcb bias
 * common-gate input and its current sink
 vdrain1 drain1 0 0.8
 xm1 drain1 vcg vx 0 sky130_fd_pr__nfet_01v8 w=360 l=0.25 nf=144 ad=52.2 as=53.03 pd=401.8 ps=407.4
-xm5 vx vb5 source5 0 sky130_fd_pr__nfet_01v8 w=300 l=0.25 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
+xm5 vx vb5 source5 0 sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=40 ad=16.5 as=17.23 pd=113.2 ps=118.8
 xr5 source5 sink5 0 sky130_fd_pr__res_high_po w=5.73 l=8.98 m=2
 vsink5 sink5 0 0
 
