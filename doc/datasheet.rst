@@ -2,7 +2,7 @@ CUSP datasheet
 ==============
 
 CUSP is an inductorless balun LNA hard macro for 400 to 960 MHz on SKY130 at 1.8 V (1.62 to
-1.98 V, -40 to 85 C). It takes a 50 ohm single-ended input, AC coupled off chip, and gives 18.0 dB
+1.98 V, -40 to 85 C). It takes a 50 ohm single-ended input, AC coupled off chip, and gives 17.9 dB
 or more of differential voltage gain into a passive mixer. A common-gate stage sets the match and a
 common-source stage of about twice its transconductance senses the same input, so the noise and
 distortion of the common-gate device cancel at the differential output. Both pfet loads are split
@@ -25,11 +25,11 @@ Figures are marked by their source:
 Sign-off stays on the capacitance-only extraction. The same core on Magic's resistive extraction,
 which adds the wire, via and contact resistance, is recorded in results/rc_figures.txt by
 ``make rc-figures`` (2026-12-24, ac, noise, psrr and rails benches at tt, ss_cold and ff_hot).
-There the least gain is 18.47 / 18.97 / 17.57 dB at tt / ss_cold / ff_hot, 0.42 to 0.66 dB under
-the capacitance-only figures, the noise figure 4.34 / 3.66 / 5.04 dB, 0.21 to 0.22 dB over them
-and 0.04 dB over the 5 dB limit at ff_hot, S11 -9.48 dB or less, and the supply inside the core
-drops at most 9.0 mV at tt (11.1 mV at ff_hot). The three misses stand open in signoff/pending;
-their causes are in the design notes.
+There the least gain is 18.35 / 18.84 / 17.46 dB at tt / ss_cold / ff_hot, 0.45 to 0.69 dB under
+the capacitance-only figures, the noise figure 4.26 / 3.59 / 4.96 dB, 0.21 to 0.22 dB over them
+and under the 5 dB limit, S11 -9.95 dB or less, and the supply inside the core drops at most
+9.0 mV at tt (11.1 mV at ff_hot). The two gaps stand open in signoff/pending; their causes are in
+the design notes.
 
 The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (ss, 1.62 V, -40 C)
 and ss_hot (ss, 1.62 V, 85 C) with high resistors and capacitors, ff_cold (ff, 1.98 V, -40 C) and
@@ -52,7 +52,7 @@ Pins
      - supply and substrate ground
    * - RFIN
      - in
-     - DC 0.53 V at tt, set inside
+     - DC 0.54 V at tt, set inside
      - 50 ohm single-ended input, AC coupled off chip (1 nF in the benches)
    * - OUTP, OUTN
      - out
@@ -105,25 +105,25 @@ buffer, so power-down needs no clock. After EN rises, a two-flop synchroniser st
      - 1
      - 0
      - 2 cycles
-     - 6.82 mA
+     - 6.81 mA
    * - charge
      - 1
      - 1
      - 0
      - 8 + FC_CYC cycles
-     - 8.13 mA
+     - 8.11 mA
    * - settle
      - 0
      - 1
      - 0
      - 16 cycles
-     - 6.82 mA
+     - 6.81 mA
    * - ready
      - 0
      - 0
      - 1
      - until EN falls
-     - 6.83 mA
+     - 6.80 mA
 
 During charge the bias filters are charged by 5x replicas and the common-mode control is preset to
 a 400 uA replica. The clamp joins OUTP and OUTN until the ready state. The state currents are the
@@ -155,39 +155,39 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - READY margin, FC_CYC 0 (us)
      - READY margin, FC_CYC 15 (us)
    * - tt
-     - 0.626
+     - 0.618
      - 0.853
-     - 0.196
+     - 0.205
      - 0.438
    * - ss_cold
-     - 0.776
-     - 0.975
-     - 0.047
-     - 0.316
+     - 0.775
+     - 0.968
+     - 0.048
+     - 0.323
    * - ss_hot
-     - 0.779
-     - 0.911
-     - 0.043
-     - 0.380
+     - 0.769
+     - 0.886
+     - 0.054
+     - 0.405
    * - ff_cold
-     - 0.478
+     - 0.474
      - 0.905
-     - 0.344
+     - 0.348
      - 0.386
    * - ff_hot
-     - 0.478
+     - 0.462
      - 0.919
-     - 0.344
+     - 0.360
      - 0.371
    * - ss_cold_lowres
-     - 0.665
-     - 0.853
-     - 0.157
-     - 0.438
+     - 0.656
+     - 0.854
+     - 0.167
+     - 0.437
 
 The margin grows by about 18 ns for each extra cycle at the slow corners. FC_CYC 0 gives the
-fastest wake-up, with 43 ns of margin at ss_hot. FC_CYC 4 is the recommended setting: READY comes
-about 0.94 us after EN with roughly 110 ns of margin at the slow corners. Values between 0 and 15
+fastest wake-up, with 48 ns of margin at ss_cold. FC_CYC 4 is the recommended setting: READY comes
+about 0.94 us after EN with roughly 120 ns of margin at the slow corners. Values between 0 and 15
 follow the model's straight line between the two simulated ends and were not simulated on
 transistors. The model (model/cusp_model.sv) holds its output invalid for this delay after EN
 rises, and the sequencer's testbench checks that READY never rises before it.
@@ -210,69 +210,69 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - source
    * - differential gain, least over 400 to 960 MHz (dB)
      - >= 14
-     - 18.00 (ff_hot)
-     - 19.01
-     - 19.63 (ss_cold)
+     - 17.91 (ff_hot)
+     - 18.91
+     - 19.52 (ss_cold)
      - extracted
    * - noise figure at 900 MHz (dB)
      - <= 5
-     - 3.45 (ss_cold)
-     - 4.11
-     - 4.82 (ff_hot)
+     - 3.38 (ss_cold)
+     - 4.04
+     - 4.75 (ff_hot)
      - extracted
    * - S11, largest over 400 to 960 MHz (dB)
      - <= -8
-     - -9.58 (ff_cold)
-     - -9.07
-     - -8.77 (ss_cold_lowres)
+     - -10.04 (ff_cold)
+     - -9.55
+     - -9.29 (ss_cold_lowres)
      - extracted
    * - 900 MHz gain over supply gain at 1 and 10 MHz (dB)
      - >= 18
-     - 33.80 (ff_hot)
-     - 35.90
-     - 43.12 (ss_hot)
+     - 33.67 (ff_hot)
+     - 35.78
+     - 42.74 (ss_hot)
      - extracted, least sample
    * - common-mode loop phase margin (deg)
      - >= 50
-     - 66.0 (ss_cold)
+     - 65.9 (ss_cold)
      - 71.9
      - 77.0 (ff_hot)
      - extracted
    * - supply power, enabled and settled (mW)
      - <= 18 at tt
-     - 8.22 (ss_cold_lowres)
-     - 12.29
-     - 15.14 (ff_hot)
+     - 8.19 (ss_cold_lowres)
+     - 12.25
+     - 15.08 (ff_hot)
      - extracted
    * - common mode within 2 % after EN (us)
      - <= 2
-     - 0.478 (ff_hot)
-     - 0.626 / 0.853
-     - 0.975 (ss_cold, FC_CYC 15)
+     - 0.462 (ff_hot)
+     - 0.618 / 0.853
+     - 0.968 (ss_cold, FC_CYC 15)
      - extracted
    * - power-down current, clock stopped (uA)
      - <= 2 at ff_hot
      - 
      - 
-     - 0.030 (ff_hot, 1.98 V, 85 C)
+     - 0.029 (ff_hot, 1.98 V, 85 C)
      - extracted
    * - noise figure at 900 MHz, stretch (dB)
      - <= 3.5 at tt
      - 
-     - 4.11, missed
+     - 4.04, missed
      - 
      - extracted
    * - IIP3, two tones at 900 and 920 MHz, stretch (dBm)
      - >= -15 at tt
      - 
-     - -3.56
+     - -3.60
      - 
      - extracted
    * - whole circuit woken by the sequencer, gain at 900 MHz (dB)
      - >= 14
-     - 18.07 (ff_hot)
-     - 19.09
-     - 19.74 (ss_cold)
+     - 17.99 (ff_hot)
+     - 19.00
+     - 19.63 (ss_cold)
      - extracted
    * - inverter loop phase margin (deg)
      - >= 50
@@ -282,15 +282,15 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - extracted
    * - inverter settled after EN (us)
      - <= 2
-     - 0.312 (ff_hot)
-     - 0.447 / 0.483
-     - 0.766 (ss_cold, FC_CYC 15)
+     - 0.303 (ff_hot)
+     - 0.442 / 0.476
+     - 0.763 (ss_cold, FC_CYC 15)
      - extracted
    * - model gain against the schematic, 400 to 960 MHz (dB)
      - <= 0.5
-     - 0.063 (ss_cold)
-     - 0.086
-     - 0.164 (ss_cold_lowres)
+     - 0.065 (ss_cold)
+     - 0.090
+     - 0.170 (ss_cold_lowres)
      - model and schematic
    * - sequencer testbench, failed checks
      - 0
@@ -312,54 +312,54 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - extracted
    * - READY after settling, project's own (us)
      - >= 0
-     - 0.043 (ss_hot, FC_CYC 0)
-     - 0.196 / 0.438
+     - 0.048 (ss_cold, FC_CYC 0)
+     - 0.205 / 0.438
      - 0.438 (tt, FC_CYC 15)
      - extracted
    * - least real input admittance, 1 MHz to 20 GHz, project's own (mS)
      - > 0
-     - 14.98 (ss_hot)
-     - 17.05
-     - 20.24 (ff_cold)
+     - 14.88 (ss_hot)
+     - 16.93
+     - 20.07 (ff_cold)
      - extracted
    * - supply-to-differential gain, largest over 400 to 960 MHz, project's own (dB)
      - <= -10
-     - -23.96 (ff_hot)
-     - -17.77
-     - -11.96 (ss_cold_lowres)
+     - -24.02 (ff_hot)
+     - -17.04
+     - -12.20 (ss_cold_lowres)
      - extracted, worst sample
    * - output amplitude balance, worst over 400 to 960 MHz, project's own (dB)
      - <= 1
-     - 0.22 (ss_cold_lowres)
-     - 0.28
-     - 0.76 (ff_cold)
+     - 0.24 (ss_cold_lowres)
+     - 0.26
+     - 0.73 (ff_cold)
      - extracted
    * - output phase from antiphase, worst over 400 to 960 MHz, project's own (deg)
      - <= 10
-     - 5.7 (ss_cold_lowres)
-     - 7.4
-     - 8.1 (ss_cold)
+     - 4.8 (ss_cold_lowres)
+     - 6.4
+     - 7.1 (ss_cold)
      - extracted
    * - S11 with 0.2 pF at RFIN, largest over 400 to 960 MHz, project's own (dB)
      - <= -8
-     - -8.99 (ff_cold)
-     - -8.49
-     - -8.22 (ss_cold_lowres)
+     - -9.40 (ff_cold)
+     - -8.92
+     - -8.69 (ss_hot)
      - extracted
 
 Where two tt figures are given they are for FC_CYC 0 and 15. The psrr samples spread by a standard
-deviation of 0.58 to 1.43 dB about their corner's mean (37.3 dB at tt, 34.5 dB at ff_hot), the
-supply_band samples by 0.86 to 1.63 dB (-20.5 dB at tt, -14.8 dB at ss_cold_lowres). The noise
+deviation of 0.56 to 1.44 dB about their corner's mean (37.1 dB at tt, 34.3 dB at ff_hot), the
+supply_band samples by 0.76 to 1.61 dB (-19.6 dB at tt, -14.9 dB at ss_cold_lowres). The noise
 figure is referred to a 290 K source with a noiseless source resistor, so it holds at -40 and
-85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt, extracted) gives -3.42 to
--3.79 dBm from -45 to -25 dBm per tone, with a third-order slope of 3.04, and -3.05 dBm at
+85 C. The IIP3 sweep of ``make iip3`` (results/iip3_sweep.txt, extracted) gives -3.45 to
+-3.81 dBm from -45 to -25 dBm per tone, with a third-order slope of 3.04, and -3.05 dBm at
 -20 dBm.
 
-The schematic core gives 18.85 to 21.14 dB of gain, 3.30 to 4.66 dB of noise figure (3.96 dB at tt)
-and -10.84 to -9.95 dB of S11, so the drawn core costs 0.8 to 1.5 dB of gain, 0.15 dB of noise
+The schematic core gives 18.77 to 21.04 dB of gain, 3.24 to 4.59 dB of noise figure (3.89 dB at tt)
+and -11.35 to -10.52 dB of S11, so the drawn core costs 0.9 to 1.5 dB of gain, 0.15 dB of noise
 figure and about 1.2 dB of S11 (results/schematic_figures.txt). The in-band supply match was set on
 the extraction, whose wiring and junctions the schematic only estimates. On the schematic one of
-the 120 supply_band samples reaches -8.6 dB (ss_cold_lowres), so the row holds for the drawn
+the 120 supply_band samples reaches -9.3 dB (ss_cold_lowres), so the row holds for the drawn
 core only.
 
 .. list-table:: model and transistors at each corner
@@ -372,50 +372,126 @@ core only.
      - supply rejection, model (dB)
      - supply current, model (mA)
    * - tt
-     - 20.23
-     - 20.30
-     - 3.96
-     - 39.2
-     - 6.83
+     - 20.15
+     - 20.22
+     - 3.89
+     - 39.0
+     - 6.80
    * - ss_cold
-     - 21.28
-     - 21.33
-     - 3.30
-     - 41.3
-     - 5.81
+     - 21.18
+     - 21.24
+     - 3.24
+     - 41.1
+     - 5.80
    * - ss_hot
-     - 20.41
-     - 20.50
-     - 4.41
-     - 41.7
-     - 6.69
+     - 20.29
+     - 20.38
+     - 4.33
+     - 41.5
+     - 6.67
    * - ff_cold
-     - 19.60
-     - 19.58
-     - 3.54
-     - 36.9
-     - 6.59
+     - 19.53
+     - 19.52
+     - 3.48
+     - 36.8
+     - 6.57
    * - ff_hot
-     - 18.89
-     - 18.95
-     - 4.66
-     - 36.3
-     - 7.36
+     - 18.81
+     - 18.87
+     - 4.59
+     - 36.1
+     - 7.33
    * - ss_cold_lowres
-     - 19.78
-     - 19.92
-     - 3.52
-     - 45.0
-     - 5.35
+     - 19.71
+     - 19.86
+     - 3.45
+     - 44.7
+     - 5.33
 
 The model's gain is G(f) = (gm1 + gmb1 + gds1 + |a| k3 gm3b) Z1(f) + (k2 gm2 + k4 gm4b) Z2(f),
 with each coupled gate's drive and high-pass corner and each output's load taken from the block
 benches. Its supply rejection is that of the nominal circuit without mismatch.
 
+Noise figure
+------------
+
+The noise figure at 900 MHz, with its margin to the 5 dB limit, at each corner (extracted, noise
+bench; the resistive extraction from ``make rc-figures``, results/rc_figures.txt, at the three
+corners it runs). The stretch goal of 3.5 dB at tt is not met: 4.04 dB is the best drawn figure,
+and the design notes ("Typical noise figure") give the three recorded attempts and why the goal
+is out of reach on this architecture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted (dB)
+     - margin to 5 dB (dB)
+     - resistive extraction (dB)
+   * - tt
+     - 4.04
+     - 0.96
+     - 4.26
+   * - ss_cold
+     - 3.38
+     - 1.62
+     - 3.59
+   * - ss_hot
+     - 4.55
+     - 0.45
+     - not run
+   * - ff_cold
+     - 3.58
+     - 1.42
+     - not run
+   * - ff_hot
+     - 4.75
+     - 0.25
+     - 4.96
+   * - ss_cold_lowres
+     - 3.59
+     - 1.41
+     - not run
+
+The shares of the excess noise factor F - 1 at tt come from the schematic (``make noise-shares
+corner=tt``, which names the schematic's devices and so cannot run on the extraction), where
+F - 1 = 1.45 (3.89 dB); the extraction adds 0.09 to it (1.53).
+
+.. list-table:: shares of F - 1 at tt, schematic
+   :header-rows: 1
+
+   * - source
+     - share of F - 1
+     - percent of the device noise
+   * - common-gate load M3 (all three slices)
+     - 0.435
+     - 30.0
+   * - common-source stage M2
+     - 0.349
+     - 24.1
+   * - sink M5 with its degeneration
+     - 0.166
+     - 11.4
+   * - common-source load M4 (both slices)
+     - 0.154
+     - 10.6
+   * - sense resistors
+     - 0.132
+     - 9.1
+   * - feedforward inverter with its feed
+     - 0.099
+     - 6.8
+   * - common-gate stage M1 (cancelled)
+     - 0.062
+     - 4.3
+   * - rest (gate feeds, amplifier, bias)
+     - 0.054
+     - 3.7
+
 Output balance
 --------------
 
-OUTP's time constant is equalised with OUTN's by 0.12 pF from OUTP to VSS and 0.8 pF from OUTN to
+OUTP's time constant is equalised with OUTN's by 0.12 pF from OUTP to VSS and 0.84 pF from OUTN to
 VDD, and the common-source coupling ratio and boosted share bring OUTN's gain up to OUTP's at the
 cold corners. The table gives the worst of OUTP against minus OUTN over 400 to 960 MHz (extracted,
 ac bench, rows balance_db and balance_deg).
@@ -431,19 +507,19 @@ ac bench, rows balance_db and balance_deg).
      - ff_hot
      - ss_cold_lowres
    * - amplitude (dB)
-     - 0.28
-     - 0.59
-     - 0.75
-     - 0.76
-     - 0.37
-     - 0.22
+     - 0.26
+     - 0.60
+     - 0.64
+     - 0.73
+     - 0.36
+     - 0.24
    * - phase from antiphase (deg)
-     - 7.4
-     - 8.1
-     - 7.5
-     - 6.9
-     - 6.7
-     - 5.7
+     - 6.4
+     - 7.1
+     - 6.5
+     - 6.1
+     - 5.8
+     - 4.8
 
 The amplitude difference is largest in the lower half of the band and the phase error at its top,
 where the inverter's delay on the common-gate boost path is left.
@@ -456,20 +532,20 @@ supply ripple becomes source-gate ripple on M4b and reaches OUTN at about 1.7 ti
 slice of the common-gate load (M3c, 26 of its 38 fingers) has its gate held to VSS above about
 50 MHz, so the same ripple reaches OUTP alike, and it leaves the core as common mode. The curve
 below is the supply-to-differential gain of the 20 mismatch samples at three corners (extracted,
-psrr bench). Over 400 to 960 MHz it stays at -15.0 dB or less at the five corners and at
--12.0 dB or less at the crossing ss_cold_lowres, so the 900 MHz gain stands 29.7 dB or more above
+psrr bench). Over 400 to 960 MHz it stays at -14.7 dB or less at the five corners and at
+-12.2 dB or less at the crossing ss_cold_lowres, so the 900 MHz gain stands 30.8 dB or more above
 it. Below the band, where the coupled gates' high-pass corners
 lie, it rises to -9.5 dB near 67 MHz (ff_cold), which no row bounds. At 1 and 10 MHz the 900 MHz
-gain stands 33.8 dB or more above it (psrr row).
+gain stands 33.7 dB or more above it (psrr row).
 
 .. image:: supply.png
 
 Integration notes
 -----------------
 
-* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -8.99 to -8.22 dB
-  (ss_cold_lowres), which the project's row s11_pad holds at -8 dB or less at every corner, and the
-  noise figure is 3.50 to 4.89 dB (ff_hot), 4.18 dB at tt (``make pad-figures``,
+* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -9.40 to -8.69 dB
+  (ss_hot), which the project's row s11_pad holds at -8 dB or less at every corner, and the
+  noise figure is 3.44 to 4.81 dB (ff_hot), 4.10 dB at tt (``make pad-figures``,
   results/pad_figures.txt, extracted). The pad and its ESD must therefore add 0.2 pF or less.
 * Output common mode. OUTP and OUTN sit at 0.79 V at tt and 0.60 to 0.89 V over the corners and
   the crossing (extracted, wake bench), since the reference is the bias current in res_high_po. The
@@ -493,12 +569,12 @@ Integration notes
      - ff_hot
      - ss_cold_lowres
    * - supply power (mW)
-     - 12.29
-     - 8.94
-     - 10.41
-     - 13.68
-     - 15.14
-     - 8.22
+     - 12.25
+     - 8.92
+     - 10.38
+     - 13.63
+     - 15.08
+     - 8.19
 
 Sequencer implementation
 ------------------------
@@ -539,7 +615,7 @@ Curves
 
 ``make plots`` writes these, and the supply curve shown with the supply rejection above, from the
 run folders of a ``signoff run signoff/cusp.toml`` (extracted core); the ones here are from the
-clean-clone CI run of commit de8a63b.
+clean-clone CI run of commit 899b982.
 
 .. image:: gain_s11.png
 

@@ -32,7 +32,7 @@ clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY.
     RFIN -> Cin -> inverter (lvt, 0.9 mA fed) -> Cb3 -> G3B   CMG -> Rg3 -> G3B
     RFIN ----------------------------------------> Cb4 -> G4B     CMG -> Rg4 -> G4B
     RFIN ----------------------------------------> Ccs -> G2      VB2 -> Rcs -> G2
-    CMG -> Rg3a -> G3A, Cg3a to VSS        OUTP: 0.12 pF to VSS   OUTN: 0.8 pF to VDD
+    CMG -> Rg3a -> G3A, Cg3a to VSS        OUTP: 0.12 pF to VSS   OUTN: 0.84 pF to VDD
     20 uA x 40 kohm (res_high_po) = Vref -> OTA -> CMO = CMG (20 pF to VDD)
     EN -> kit buffer -> power-down switches;  CLK, FC_CYC -> cusp_seq -> FC, CLAMP, READY
 ```
@@ -45,10 +45,11 @@ ends SIGNOFF PASS with core_gain met on the extracted core.
 
 Sign-off stays on the capacitance-only extraction. The core's figures on Magic's resistive
 extraction, beside the capacitance-only ones at tt, ss_cold and ff_hot, are in
-results/rc_figures.txt from `make rc-figures` (2026-12-24): the least gain is 0.42 to 0.66 dB
-lower (17.57 dB at ff_hot), the noise figure 0.21 to 0.22 dB higher (5.04 dB at ff_hot, over
-the 5 dB limit), S11 -9.48 dB or less, and the supply inside the core drops at most 9.0 mV at
-tt. Those misses stand open in signoff/pending, with their causes in the design notes.
+results/rc_figures.txt from `make rc-figures` (2026-12-24, on the core of the noise-figure
+work): the least gain is 0.45 to 0.69 dB lower (17.46 dB at ff_hot), the noise figure 0.21 to
+0.22 dB higher (4.96 dB at ff_hot, under the 5 dB limit), S11 -9.95 dB or less, and the supply
+inside the core drops at most 9.0 mV at tt. The two gaps stand open in signoff/pending, with
+their causes in the design notes.
 
 The three columns come from these runs, all on the same sources:
 
@@ -65,24 +66,24 @@ Ranges are over the five corners and the crossing ss_cold_lowres.
 
 | figure | limit of the specification | model | schematic | extracted |
 |---|---|---|---|---|
-| differential gain, 400 to 960 MHz | 14 dB or more | 18.9 to 21.3 dB at 900 MHz | 18.8 (ff_hot) to 21.1 dB | 18.0 (ff_hot) to 19.6 dB |
-| model gain against the schematic | within 0.5 dB | 0.063 to 0.164 dB (ss_cold_lowres) | | |
-| noise figure at 900 MHz | 5 dB or less | 3.30 to 4.66 dB | 3.30 to 4.66 dB (ff_hot) | 3.45 to 4.82 dB (ff_hot) |
-| noise figure at tt (stretch) | 3.5 dB or less | 3.96 dB | 3.96 dB, missed | 4.11 dB, missed |
-| S11, 400 to 960 MHz | -8 dB or less | | -10.8 to -9.95 dB (ss_cold_lowres) | -9.58 to -8.77 dB (ss_cold_lowres) |
-| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.29 dB (ss_cold_lowres) or less | -8.22 dB (ss_cold_lowres) or less |
-| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.3 mS (ss_hot) or more | 15.0 mS (ss_hot) or more |
-| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.3 dB or more, no mismatch | 35.1 dB (ff_hot, 20 samples) or more | 33.8 dB (ff_hot, 20 samples) or more |
-| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -8.6 dB (ss_cold_lowres, 1 of 120 samples over -10 dB) | -12.0 dB (ss_cold_lowres, 20 samples) or less |
-| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 0.80 dB (ff_cold) or less | 0.76 dB (ff_cold) or less |
-| output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 5.0 degrees (ss_cold_lowres) or less | 8.1 degrees (ss_cold) or less |
-| common-mode loop phase margin | 50 degrees or more | | 67.2 to 77.8 degrees | 66.0 (ss_cold) to 77.0 degrees |
+| differential gain, 400 to 960 MHz | 14 dB or more | 18.8 to 21.2 dB at 900 MHz | 18.8 (ff_hot) to 21.0 dB | 17.9 (ff_hot) to 19.5 dB |
+| model gain against the schematic | within 0.5 dB | 0.065 to 0.170 dB (ss_cold_lowres) | | |
+| noise figure at 900 MHz | 5 dB or less | 3.24 to 4.59 dB | 3.24 to 4.59 dB (ff_hot) | 3.38 to 4.75 dB (ff_hot) |
+| noise figure at tt (stretch) | 3.5 dB or less | 3.89 dB | 3.89 dB, missed | 4.04 dB, missed (out of reach, signoff/pending) |
+| S11, 400 to 960 MHz | -8 dB or less | | -11.3 to -10.5 dB (ss_cold_lowres) | -10.0 to -9.29 dB (ss_cold_lowres) |
+| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.80 dB (ss_cold_lowres) or less | -8.69 dB (ss_hot) or less |
+| least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.2 mS (ss_hot) or more | 14.9 mS (ss_hot) or more |
+| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.1 dB or more, no mismatch | 35.0 dB (ff_hot, 20 samples) or more | 33.7 dB (ff_hot, 20 samples) or more |
+| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -9.3 dB (ss_cold_lowres, 1 of 120 samples over -10 dB) | -12.2 dB (ss_cold_lowres, 20 samples) or less |
+| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 0.79 dB (ff_cold) or less | 0.73 dB (ff_cold) or less |
+| output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 5.6 degrees (ss_cold_lowres) or less | 7.1 degrees (ss_cold) or less |
+| common-mode loop phase margin | 50 degrees or more | | 67.2 to 77.8 degrees | 65.9 (ss_cold) to 77.0 degrees |
 | inverter loop phase margin | 50 degrees or more | | 101 degrees or more | 101 degrees (ss_cold_lowres) or more |
-| supply power at typical | 18 mW or less | 12.3 mW | 12.3 mW | 12.3 mW |
-| common mode within 2 % after enable | 2 us or less | 0.48 to 0.97 us (from the extracted wake runs) | 0.46 to 0.97 us | 0.48 to 0.97 us (ss_cold, FC_CYC 15) |
-| common mode settled before READY | 0 us or more (own row) | | 0.061 us (ss_hot, FC_CYC 0) or more | 0.043 us (ss_hot, FC_CYC 0) or more |
-| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.021 uA (VDD only) | 0.027 uA | 0.030 uA |
-| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.9 dB (ff_hot) or more, 20.2 dB at tt | 18.1 dB (ff_hot) or more, 19.1 dB at tt |
+| supply power at typical | 18 mW or less | 12.2 mW | 12.3 mW | 12.3 mW |
+| common mode within 2 % after enable | 2 us or less | 0.46 to 0.97 us (from the extracted wake runs) | 0.45 to 0.96 us | 0.46 to 0.97 us (ss_cold, FC_CYC 15) |
+| common mode settled before READY | 0 us or more (own row) | | 0.072 us (ss_hot, FC_CYC 0) or more | 0.048 us (ss_cold, FC_CYC 0) or more |
+| power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.021 uA (VDD only) | 0.027 uA | 0.029 uA |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.8 dB (ff_hot) or more, 20.1 dB at tt | 18.0 dB (ff_hot) or more, 19.0 dB at tt |
 | IIP3, two tones at typical | -15 dBm or better (stretch) | | | -3.6 dBm |
 | sequencer testbench, failed checks | none | | | 0, RTL and gate netlist in Icarus |
 | sequencer reset test, unknown outputs | none | | | 0, RTL and gate netlist in Icarus |
@@ -156,9 +157,10 @@ agree to four significant digits or better (the order of the extraction's capaci
 from run to run, and with it the last digits). The twelve wake transients on the extracted core take most of the time, and
 they need the 0.1 ns step bound (see the design notes).
 
-signoff/pending holds four rows of the project's own: S11 with the pad at the crossing ss,
-1.62 V, 85 C with low resistors and capacitors, which is not a sign-off corner
-(doc/crossings.rst), and three figures of the resistive extraction (`make rc-figures`): the
-noise figure at ff_hot, 0.04 dB over the 5 dB limit, and the gain and noise figure against the
-capacitance-only ones, 0.42 to 0.66 dB and 0.21 to 0.22 dB apart against 0.3 and 0.1 dB. Each
-has its cause and its attempts in the design notes.
+signoff/pending holds three rows of the project's own: the stretch row nf_typ, 4.04 dB against
+3.5 dB at tt, which three recorded attempts and the analysis in the design notes ("Typical noise
+figure") show out of reach on this architecture, and two figures of the resistive extraction
+(`make rc-figures`): the gain and noise figure against the capacitance-only ones, 0.45 to 0.69
+dB and 0.21 to 0.22 dB apart against 0.3 and 0.1 dB. Each has its cause and its attempts in the
+design notes. S11 with the pad at the crossing ss, 1.62 V, 85 C with low resistors and
+capacitors, a pending row until the noise-figure work, is now -8.32 dB (doc/crossings.rst).
