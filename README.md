@@ -148,13 +148,12 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 671 s of wall time on commit
-de8a63b, and held to two cores (`taskset -c 0,1`, which signoff takes as its pool) 2123 s on
-commit 3a96ea8, which adds only the values and wake-up delays recorded from the first run; both
-with an empty HOME. A last 8-core run on ef3ccdd, which changes documents, results, the pending
-list and one comment of the layout script, took 726 s. Both configurations ended SIGNOFF PASS each time, and the two runs' values
-agree to four significant digits or better (the order of the extraction's capacitor cards varies
-from run to run, and with it the last digits). The twelve wake transients on the extracted core take most of the time, and
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 797 s of wall time on commit
+899b982 (the narrower sink M5) and 1045 s on 8294031, which changes only documents, results and
+the recorded wake-up delays, while a few short device simulations ran beside it. Held to two cores (`taskset
+-c 0,1`, which signoff takes as its pool) it took 2123 s on 3a96ea8, before the noise-figure
+work, and has not been rerun since. Every run had an empty HOME, and both configurations ended
+SIGNOFF PASS each time. The twelve wake transients on the extracted core take most of the time, and
 they need the 0.1 ns step bound (see the design notes).
 
 signoff/pending holds three rows of the project's own: the stretch row nf_typ, 4.04 dB against
