@@ -532,3 +532,119 @@ and gives up the S11 row; the rest of the power room cannot be spent without mor
 capacitance. The row stays printed as unmet and stands in signoff/pending. The nf row at ff_hot
 went from 0.18 to 0.25 dB of margin on the extraction, and on the resistive extraction (``make
 rc-figures``, results/rc_figures.txt) from 5.04 dB, a miss, to 4.96 dB.
+
+Gain step: choice of topology
+-----------------------------
+The low-gain mode is not drawn yet. This section records the nodal analysis that must choose its
+topology before layout, the switch drive that bounds it, and the first candidate's figures on the
+schematic, which miss rows of both modes.
+
+Switch drive
+~~~~~~~~~~~~
+Every node where a low-gain switch could sit is far from ground. In the operating point of the
+ac deck on the schematic the outputs' common mode is 0.79 V at tt, 0.80 V at ss_cold, 0.88 to
+0.91 V at ss_hot and 0.75 V at ff_hot; M2's gate bias VB2 is 0.80, 0.85, 0.80 and 0.75 V, so a
+slice of M2 cannot be switched at a ground-referred gate bias; the pin sits at 0.54, 0.53, 0.60
+and 0.51 V. The on-resistance of 100 um of switch at those voltages, gate at the supply (1.8 V
+at tt, 1.62 V at ss; the pfet's gate at ground), from single-device operating points in ngspice with the kit's corner
+models (10 mV across the switch, scratch decks that are not in the repository):
+
+=============================================  ========  ========  ========
+switch, 100 um, where                          tt        ss_cold   ss_hot
+=============================================  ========  ========  ========
+nfet_01v8_lvt at the common mode               21 ohm    225 ohm   234 ohm
+nfet_01v8_lvt, body on its source (deep well)  17 ohm    62 ohm    97 ohm
+pfet_01v8_lvt (l = 0.35) at the common mode    219 ohm   589 ohm   202 ohm
+nfet_03v3_nvt (l = 0.5) at the common mode     31 ohm    34 ohm    60 ohm
+nfet_01v8_lvt at the pin                       11 ohm    16 ohm    29 ohm
+nfet_01v8 at ground                            6 ohm     7 ohm     11 ohm
+=============================================  ========  ========  ========
+
+The native 3.3 V nfet is the only device that conducts evenly at the common mode, at about five
+times the gate area of an lvt switch of equal resistance at tt.
+
+Nodal analysis
+~~~~~~~~~~~~~~
+OUTP and OUTN were solved as two nodes, each with its load (G1 with C1, G2 with C2) and its
+drive current (the common-gate side's and the common-source side's transconductances with their
+coupling ratios and high-pass corners), with the model's block figures of ``signoff sim
+signoff/cusp.toml model --corner tt,ss_hot`` on the committed schematic. A differential shunt
+Gd between the outputs carries no common-mode current and needs no return node, so the common
+mode loop and the supply match are left alone. With the halves balanced it loads each output by
+2 Gd, and the halves stay balanced only where Gm2 / Gm1 = (G2 + 2 Gd) / (G1 + 2 Gd). The
+common-gate side cannot move, since gm1 + gmb1 + gds1 (22.0 mS of its 25.9 mS at tt) sets the
+match, so OUTN's transconductance must fall to about half in low gain. The shunt alone leaves
+OUTN 11.0 dB above OUTP at tt and 9.5 dB at ss_hot.
+
+The candidate: the shunt as seven sense-resistor units a side (56 ohm) with a native 3.3 V
+switch of 200 um between them, M2 split 32 to 88 fingers with M2b's coupling opened at the pin
+and grounded in low gain, and 0.4 pF switched onto OUTP at its ground end, so that both outputs
+keep one time constant with the shunt in. At 900 MHz, from the block figures:
+
+========  ======  ===========  ===========  ==========  ==========  ======
+corner    mode    gain         OUTP         OUTN        balance     step
+========  ======  ===========  ===========  ==========  ==========  ======
+tt        high    20.15 dB     -31.6 deg    -31.8 deg   0.60 dB
+tt        low     7.94 dB      -13.1 deg    -14.8 deg   1.12 dB     12.2 dB
+ss_hot    high    20.29 dB     -38.6 deg    -39.9 deg   0.29 dB
+ss_hot    low     8.25 dB      -13.5 deg    -20.7 deg   0.43 dB     12.0 dB
+========  ======  ===========  ===========  ==========  ==========  ======
+
+The phases are of OUTP and of minus OUTN against the pin. The other candidates were dropped on
+the same analysis: slicing alone (both boosts off and a slice of M2) cannot take more than the
+3.9 mS of M3b's boost from the common-gate side, about 1.4 dB; a load on OUTN alone to an AC
+ground (about 24 mS beside the shunt) needs 90 pF or more in series for 3 degrees at 400 MHz,
+and its switch at the capacitor's ground end leaves the capacitor's plate capacitance on OUTN in
+high gain; a ratioed pair to a return node of its own needs 200 pF or more.
+
+What failed
+~~~~~~~~~~~
+- M2b's gate switched from M2's gate (nfet_01v8, 160 um). At VB2 = 0.85 V at ss_cold the switch
+  hardly conducts, M2b's gate floated in high gain and the outputs were 9.1 dB apart at ss_cold
+  in high gain. The series switch moved to the pin side of M2b's own coupling capacitor (lvt, at
+  0.53 to 0.60 V), with a ground switch that holds the capacitor's pin side in low gain.
+- M2b's gate held on VB2 by a 10 um switch in low gain. The gate still followed the pin through
+  the open switch and M2b's overlap, and the low-gain balance at tt was 0.88 dB and 7.7 degrees;
+  40 um gave 0.68 dB. Grounding the coupling capacitor's pin side holds the gate through the
+  capacitor itself and gave 0.23 dB and 1.2 degrees.
+
+Candidate on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+``signoff sim signoff/cusp.toml ac noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_lowres
+--schematic --at gain_lo=0,1`` (and ``--at cpad=0.2e-12`` for S11 with the pad), on a working
+copy that holds the candidate's netlist (pin switch 120 um, ground switch 40 um), against the
+committed schematic in brackets. The candidate is not committed.
+
+==============  ================  ==============  ==================  ================
+corner          step at 900 MHz   S11 pad, high   nf high / low       balance, low
+==============  ================  ==============  ==================  ================
+tt              12.16 dB          -9.25 (-10.09)  4.02 (3.89) / 6.93  0.35 dB, 1.7 deg
+ss_cold         11.74 dB          -9.20 (-9.97)   3.37 (3.24) / 5.92  0.42 dB, 2.1 deg
+ss_hot          11.54 dB          -9.23 (-9.90)   4.56 (4.33) / 7.69  1.33 dB, 3.4 deg
+ff_cold         12.55 dB          -9.60 (-10.59)  3.56 (3.48) / 5.99  1.69 dB, 7.7 deg
+ff_hot          12.60 dB          -9.37 (-10.27)  4.71 (4.59) / 8.05  0.34 dB, 3.5 deg
+ss_cold_lowres  12.86 dB          -8.94 (-9.80)   3.57 (3.45) / 6.20  0.08 dB, 3.6 deg
+==============  ================  ==============  ==================  ================
+
+The step holds at every corner and S11 in low gain is -12.9 dB or better, but the candidate
+misses in both modes:
+
+- High gain. The pin switch's two junctions and overlaps and the ground switch's junction put
+  about 0.17 pF on the pin (an estimate from their junction areas and overlaps), and S11 with
+  the pad rises by 0.67 to 0.99 dB; on the extraction, where it is -8.69 dB at ss_hot now, that
+  would miss -8 dB. The noise figure rises 0.08 to 0.23 dB, and the gain at 900 MHz falls 0.45
+  to 0.71 dB, which has not been traced to its parts. A narrower pin switch costs less
+  capacitance (80 um: 0.31 dB at ss_hot with the pad) for more low-gain noise.
+- Low gain. nf_lo is 8.05 dB at ff_hot against 8 dB. M2b keeps its current with its gate held,
+  and its uncancelled channel noise is 27 to 31 % of the output noise (noise_shares at tt and
+  ff_hot with a wider pin switch). balance_db_lo is 1.69 dB at ff_cold and 1.33 dB at ss_hot
+  against 1 dB.
+
+Before the step is drawn, the pin capacitance of the series switch must be paid for by an equal
+cut of capacitance on RFIN, or OUTN's transconductance cut by a path that puts no switch at the
+pin, and the low-gain balance must be centred over the process corners. A cascode on M2, which
+would take M2's Miller capacitance off the pin, has not been analysed. A slice of OUTN's pfet
+load whose gate is driven from the inverter output in low gain subtracts from OUTN's
+transconductance without a switch at the pin, but M4a driven so gives about 14 mS (5.5 mS times
+the inverter's gain of 3.1 and a coupling of 0.8, a hand estimate) against the 38 mS needed, and
+more of it takes fingers from M4b's boost, which high gain needs.
