@@ -3,12 +3,16 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 SMALL_SIGNAL := ac noise psrr loops
-IIP3_POWERS := -45 -40 -35 -30 -25 -20
+IIP3_POWERS := -45,-40,-35,-30,-25,-20
+COMPRESS_POWERS := -20,-15,-10,-7.5,-5,-2.5,0,2.5,5
+GAIN_MODES := 0,1
+IIP3_JOBS ?= 2
+IIP3_FLAGS ?=
 
 # a corner of the configuration by name, or a process name at its cold corner
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 corner := $(or $(filter $(CORNER),$(CORNERS)),$(if $(filter $(CORNER),ss ff),$(CORNER)_cold))
-at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+at := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(GAIN_LO),--at gain_lo=$(GAIN_LO))
 
 include rtl/seq.mk
 
@@ -27,20 +31,26 @@ sim: check-corner
 wake: check-corner seq
 	signoff sim $(CONFIG) wake --corner $(corner) $(at)
 
-# two-tone sweep at typical, recorded with the run that made it
+# two-tone and compression sweeps at typical in both gain modes, recorded with the runs that made
+# them; IIP3_FLAGS=--schematic runs them on the schematic core
+IIP3_FOLDER := build/iip3
 iip3:
-	@mkdir -p results build
-	@echo "# make iip3: signoff sim $(CONFIG) iip3 --corner tt, extracted core, two tones at 900 and 920 MHz" > build/iip3_sweep.txt
-	@for power in $(IIP3_POWERS); do \
-	  signoff sim $(CONFIG) iip3 --corner tt --at pin_dbm=$$power > build/iip3_run.txt || { cat build/iip3_run.txt; exit 1; }; \
-	  head -n 1 build/iip3_run.txt >> build/iip3_sweep.txt; \
+	@mkdir -p $(IIP3_FOLDER) results
+	@for bench in iip3 compress; do \
+	  powers=$$(if [ $$bench = iip3 ]; then echo "$(IIP3_POWERS)"; else echo "$(COMPRESS_POWERS)"; fi); \
+	  rm -rf $(IIP3_FOLDER)/$$bench $(IIP3_FOLDER)/$$bench.log $(IIP3_FOLDER)/$$bench.status; \
+	  echo "signoff sim $(CONFIG) $$bench --corner tt --at gain_lo=$(GAIN_MODES) --at pin_dbm=$$powers -j $(IIP3_JOBS) $(IIP3_FLAGS) --out $(IIP3_FOLDER)/$$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner tt --at gain_lo=$(GAIN_MODES) --at pin_dbm=$$powers -j $(IIP3_JOBS) $(IIP3_FLAGS) \
+	    --out $(IIP3_FOLDER)/$$bench > $(IIP3_FOLDER)/$$bench.log 2>&1; \
+	  echo $$? > $(IIP3_FOLDER)/$$bench.status; \
 	done
-	@mv build/iip3_sweep.txt results/iip3_sweep.txt
-	@cat results/iip3_sweep.txt
+	python3 benches/iip3_sweep.py $(IIP3_FOLDER)/iip3 $(IIP3_FOLDER)/compress results/iip3_sweep.txt \
+	  --modes $(GAIN_MODES) --iip3-powers=$(IIP3_POWERS) --compress-powers=$(COMPRESS_POWERS) \
+	  --command "make iip3: signoff sim $(CONFIG) iip3 and compress --corner tt --at gain_lo=$(GAIN_MODES) -j $(IIP3_JOBS) $(IIP3_FLAGS), iip3 at pin_dbm=$(IIP3_POWERS) with tones at 900 and 920 MHz, compress at pin_dbm=$(COMPRESS_POWERS) against -40 dBm at 900 MHz"
 
 # every row's bench on the schematic core at every corner, for the schematic column beside
 # the extracted figures of signoff run; written by this target, failures too
-SCHEMATIC_BENCHES := ac noise psrr loops wake pdn func
+SCHEMATIC_BENCHES := ac noise psrr loops wake pdn func step compress
 schematic-figures: seq layout
 	@mkdir -p results build
 	@echo "# make schematic-figures: signoff sim $(CONFIG) BENCH --schematic, every corner, $$(date -u +%Y-%m-%d)" > build/schematic_figures.txt
@@ -116,14 +126,16 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.mag
 
-build/layout/core.mag: layout/core.tcl layout/draw.tcl layout/extract.tcl
+build/layout/core.mag: layout/core.tcl layout/draw.tcl layout/extract.tcl layout/merge_fix.awk
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep -q '^core drawn' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "error: layout/core.tcl did not finish" >&2; exit 1; }
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
 	@grep -q '^core extracted' build/layout/extract.log || { tail -20 build/layout/extract.log; echo "error: layout/extract.tcl did not finish" >&2; exit 1; }
-	@# the kit's mismatch reads mult, so a merged instance must carry its count there too
-	sed 's/ M=\([0-9]*\)/ M=\1 mult=\1/' build/layout/core_merged.spice > build/layout/core_pex.spice
+	@# the kit's mismatch reads mult, so a merged instance must carry its count there too; ext2spice
+	@# hands a node's leftover junction area to the first terminal it meets, which on a merged
+	@# instance the count would multiply, so a junction larger than one finger's is spread over them
+	awk -f layout/merge_fix.awk build/layout/core_merged.spice > build/layout/core_pex.spice
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
 
 pex: layout

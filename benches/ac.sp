@@ -3,6 +3,7 @@ cusp ac: gain, input match and inverter gain
 .include $ROOT/circuits/lna.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 
 vdd VDD 0 {vdd}
 xibias VDD IBIAS ibias_source
@@ -18,7 +19,8 @@ cblock BOARD RFIN 1n
 .param cpad=0
 cpad RFIN 0 {cpad}
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB lna
+xmode VDD GLO GLOB gain_mode
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 
@@ -64,5 +66,19 @@ let balance_error_db = abs(db(balance))
 let balance_error_deg = abs(180 / pi * ph(balance))
 meas ac balance_db max balance_error_db
 meas ac balance_deg max balance_error_deg
+
+* gain step at 900 MHz, both modes from their own operating points
+alterparam gain_lo = 0
+reset
+op
+ac lin 1 900e6 900e6
+let high_db = db(v(OUTP) - v(OUTN)) - db(v(RFIN))
+alterparam gain_lo = 1
+reset
+op
+ac lin 1 900e6 900e6
+let low_db = db(v(OUTP) - v(OUTN)) - db(v(RFIN))
+let gain_step_db = ac3.high_db - low_db
+print gain_step_db
 .endc
 .end

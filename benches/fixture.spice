@@ -22,3 +22,9 @@ vfc FC 0 0
 vfcb FCB VDD 0
 vclamp CLAMP 0 0
 .ends enabled
+
+* gain-step pins as kit gates drive them from the supply, low gain where gain_lo is 1
+.subckt gain_mode VDD GLO GLOB
+eglo GLO 0 VDD 0 {gain_lo}
+eglob GLOB 0 VDD 0 {1 - gain_lo}
+.ends gain_mode

@@ -5,6 +5,7 @@ cusp func: the sequencer wakes the lna, then a 900 MHz tone at -40 dBm
 .include $ROOT/circuits/lna.spice
 .include $ROOT/circuits/cusp.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 
 vdd VDD 0 {vdd}
 vbench BENCH 0 {vdd}
@@ -24,7 +25,8 @@ vsrc SRC 0 dc 0 sin(0 6.325m 900e6 1.3u)
 rsrc SRC BOARD 50
 cblock BOARD RFIN 1n
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS EN CLK FC_CYC0 FC_CYC1 FC_CYC2 FC_CYC3 READY cusp
+vglo GAIN_LO 0 {vdd * gain_lo}
+xdut VDD 0 RFIN OUTP OUTN IBIAS EN CLK FC_CYC0 FC_CYC1 FC_CYC2 FC_CYC3 READY GAIN_LO cusp
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 cready READY 0 5f

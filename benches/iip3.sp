@@ -2,6 +2,7 @@ cusp iip3: two tones at 900 and 920 MHz
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/lna.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 .param pin_dbm=-30
 .param pin_level={pin_dbm}
 .param tone={2 * sqrt(2 * 50 * 10 ** ((pin_level - 30) / 10))}
@@ -17,7 +18,8 @@ vtone2 MID 0 dc 0 sin(0 {tone} 920e6)
 rsrc SRC BOARD 50
 cblock BOARD RFIN 1n
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB lna
+xmode VDD GLO GLOB gain_mode
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 

@@ -1,6 +1,7 @@
 cusp loops: common-mode and inverter loop gain by tian probes
 .include $ROOT/circuits/core.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 
 vdd VDD 0 {vdd}
 xibias VDD IBIAS ibias_source
@@ -17,7 +18,8 @@ icmprobe 0 CMG dc 0 ac 0
 vinvprobe INVG INVF dc 0 ac 0
 iinvprobe 0 INVG dc 0 ac 0
 
-xcore VDD 0 RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP core
+xcore VDD 0 RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB core
+xmode VDD GLO GLOB gain_mode
 xbias VDD 0 IBIAS VCG VB5 VB2 VPB VTAIL IREF VREP ENA ENB FC FCB bias
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load

@@ -2,6 +2,7 @@ cusp noise: noise figure at 900 MHz
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/lna.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 
 vdd VDD 0 {vdd}
 xibias VDD IBIAS ibias_source
@@ -17,7 +18,8 @@ cblock BOARD RFIN 1n
 .param cpad=0
 cpad RFIN 0 {cpad}
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB lna
+xmode VDD GLO GLOB gain_mode
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 

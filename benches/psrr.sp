@@ -2,6 +2,7 @@ cusp psrr: 900 MHz gain over supply-to-differential gain at 1 and 10 MHz, and su
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/lna.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 
 vdd VDD 0 dc {vdd} ac 0
 xibias VDD IBIAS ibias_source
@@ -12,7 +13,8 @@ vsrc SRC 0 dc 0 ac 1
 rsrc SRC BOARD 50
 cblock BOARD RFIN 1n
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB lna
+xmode VDD GLO GLOB gain_mode
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 

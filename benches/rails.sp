@@ -3,6 +3,7 @@ cusp rails: operating point of every node, for the supply drop inside the core
 .include $ROOT/circuits/lna.spice
 .include $ROOT/circuits/bias.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 
 vdd VDD 0 {vdd}
 xibias VDD IBIAS ibias_source
@@ -13,7 +14,8 @@ vsrc SRC 0 dc 0 ac 1
 rsrc SRC BOARD 50
 cblock BOARD RFIN 1n
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP lna
+xdut VDD 0 RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB lna
+xmode VDD GLO GLOB gain_mode
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 

@@ -8,6 +8,7 @@ import re
 import sys
 
 import rails
+import sim_log
 
 # figures that each bench must print, compared with any other that it prints
 REQUIRED = {
@@ -28,16 +29,7 @@ class Run:
         self.summaries = {}
         self.rows = []
         self.problems = []
-        log = folder + ".log"
-        try:
-            with open(log, encoding="utf-8", errors="replace") as f:
-                lines = f.read().splitlines()
-        except OSError as e:
-            lines = []
-            self.problems.append(f"cannot read {log}: {e.strerror}")
-        else:
-            if not any(line.startswith("Not a sign-off.") for line in lines):
-                self.problems.append(f"signoff sim did not finish, see {log}")
+        lines = sim_log.read_log(folder, self.problems)
 
         for line in lines:
             words = line.split(" ", 2)
@@ -46,13 +38,7 @@ class Run:
             elif line.startswith("row "):
                 self.rows.append(line)
 
-        status = folder + ".status"
-        try:
-            with open(status) as f:
-                self.status = int(f.read().strip())
-        except (OSError, ValueError):
-            self.status = None
-            self.problems.append(f"no exit status in {status}")
+        self.status = sim_log.read_status(folder, self.problems)
 
     def figures(self, bench, corner):
         """Return ({figure: text}, fault), fault being empty where the run printed only figures."""

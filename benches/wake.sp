@@ -5,6 +5,7 @@ cusp wake: enable to settled output common mode, with the sequencer
 .include $ROOT/circuits/lna.spice
 .include $ROOT/circuits/cusp.spice
 .include $ROOT/benches/fixture.spice
+.param gain_lo=0
 .param fc_cyc=0
 
 vdd VDD 0 {vdd}
@@ -26,7 +27,8 @@ vsrc SRC 0 dc 0
 rsrc SRC BOARD 50
 cblock BOARD RFIN 1n
 
-xdut VDD 0 RFIN OUTP OUTN IBIAS EN CLK FC_CYC0 FC_CYC1 FC_CYC2 FC_CYC3 READY cusp
+vglo GAIN_LO 0 {vdd * gain_lo}
+xdut VDD 0 RFIN OUTP OUTN IBIAS EN CLK FC_CYC0 FC_CYC1 FC_CYC2 FC_CYC3 READY GAIN_LO cusp
 xloadp OUTP 0 mixer_load
 xloadn OUTN 0 mixer_load
 cready READY 0 5f
@@ -36,7 +38,8 @@ vddref VDDREF 0 {vdd}
 xibiasref BENCH IBIASREF ibias_source
 xrefon VDDREF REFENA REFENB REFFC REFFCB REFCLAMP enabled
 crefin RFINREF 0 1n
-xref VDDREF 0 RFINREF OUTPREF OUTNREF IBIASREF REFENA REFENB REFFC REFFCB REFCLAMP lna
+xref VDDREF 0 RFINREF OUTPREF OUTNREF IBIASREF REFENA REFENB REFFC REFFCB REFCLAMP REFGLO REFGLOB lna
+xrefmode VDDREF REFGLO REFGLOB gain_mode
 xloadpref OUTPREF 0 mixer_load
 xloadnref OUTNREF 0 mixer_load
 

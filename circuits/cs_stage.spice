@@ -1,6 +1,6 @@
 * common-source stage with its ac-coupled gate
 
-.subckt cs_stage RFIN OUTN VB2 VSS
+.subckt cs_stage RFIN OUTN VB2 SB2 VSS
 * coupling 8.3 pF, about 10x the gate and miller load of m2; the higher coupling ratio lifts
 * outn's gain to outp's at the cold corners
 xccs RFIN G2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.78 m=5
@@ -11,5 +11,8 @@ xrcs VB2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
 
 * m2 at 4.4 mA for gm2 near 50 mS, twice the cg stage and its noise share below a quarter
 * 2.5 um fingers, because at 10 um the gate resistance times gm was 0.45
-xm2 OUTN G2 VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=120 ad=49.5 as=50.23 pd=339.6 ps=345.2
+* the two west cells (72 fingers) return through the low-gain switch, which opens them in
+* low gain, so that outn's transconductance falls about as far as the shunt needs for balance
+xm2a OUTN G2 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=48 ad=19.80 as=20.53 pd=135.8 ps=141.4
+xm2b OUTN G2 SB2 VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=72 ad=29.70 as=30.43 pd=203.8 ps=209.4
 .ends cs_stage

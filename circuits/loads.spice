@@ -1,6 +1,6 @@
 * pfet loads, each split into plain and boosted slices, the cg side also into a supply slice
 
-.subckt loads VDD VSS OUTP OUTN CMG INVO RFIN
+.subckt loads VDD VSS OUTP OUTN CMG INVO RFIN SHP SHN CXB SB4
 * cg side, 1.0 mA in all, boosted slice one sixth to keep the inverter noise down
 * all three slices at the same 2.9 um finger so that they interleave in one array
 xm3a OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8 w=17.4 l=0.15 nf=6 ad=2.87 as=3.71 pd=19.4 ps=25.8
@@ -12,8 +12,11 @@ xm3b OUTP G3B VDD VDD sky130_fd_pr__pfet_01v8 w=17.4 l=0.15 nf=6 ad=2.87 as=3.71
 xm3c OUTP G3A VDD VDD sky130_fd_pr__pfet_01v8 w=75.4 l=0.15 nf=26 ad=12.44 as=13.28 pd=84.0 ps=90.4
 
 * cs side, 4.4 mA, boosted slice four fifths so that outn's gain meets outp's at 400 MHz
-xm4a OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=36 ad=14.85 as=15.58 pd=101.9 ps=107.5
-xm4b OUTN G4B VDD VDD sky130_fd_pr__pfet_01v8 w=370 l=0.15 nf=148 ad=61.05 as=61.78 pd=418.8 ps=424.4
+* the plain slice and half the boosted one return through the low-gain switch, 60 % of the
+* current as in m2, so that opening both keeps outn's current balance
+xm4a OUTN CMG SB4 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=36 ad=14.85 as=15.58 pd=101.9 ps=107.5
+xm4b1 OUTN G4B VDD VDD sky130_fd_pr__pfet_01v8 w=185 l=0.15 nf=74 ad=30.53 as=31.26 pd=209.4 ps=215.0
+xm4b2 OUTN G4B SB4 VDD sky130_fd_pr__pfet_01v8 w=185 l=0.15 nf=74 ad=30.53 as=31.26 pd=209.4 ps=215.0
 
 * boost couplings 2 pF with 3 kohm gate feeds, high-pass near 25 MHz
 * the feeds sit in an n-well on vdd, so their parasitic follows the supply like the gates
@@ -27,11 +30,30 @@ xrg4 CMG G4B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrg3a CMG G3A VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xcg3a G3A VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=11.5
 
-* output time constants, equal for the signal: about 0.84 pF on outn and 0.12 pF on outp
-* outn's cap returns to vdd, because outn carries about 1.7 times the supply ripple and a cap
-* to vss would slow its ripple against outp's; outp's returns to vss for the opposite reason
-* l=14 (from 13) since the narrower m5 left outn 1.03 dB above outp at 960 MHz at ss, 85 C
-* with low res and cap; the extra 60 fF brings that to 0.89 dB and the worst phase to 7.1 degrees
+* outn's time-constant cap 0.84 pF, so that both outputs roll off alike
+* it returns to vdd, because outn carries about 1.7 times the supply ripple and a cap to vss
+* would slow its ripple against outp's
+* outp's own 0.12 pF cap was taken out, since the shunt, its switch and the low-gain cap's
+* switch put about 0.14 pF on outp in high gain
 xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=14
-xcbalp OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=10
+
+* low-gain output shunt, seven sense units a side (56 ohm), the switch between them
+xrdp1 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdp2 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdp3 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdp4 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdp5 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdp6 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdp7 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn1 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn2 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn3 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn4 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn5 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn6 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+xrdn7 SHN OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
+
+* 0.8 pF on outp in low gain, switched at its ground end, so that outp keeps outn's phase
+* with the shunt in
+xcx OUTP CXB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends loads

@@ -1,6 +1,6 @@
-* power-down, fast-charge and output clamp switches
+* power-down, fast-charge, output clamp and gain-step switches
 
-.subckt switches VDD VSS CMO VREP OUTP OUTN ENA FC FCB CLAMP
+.subckt switches VDD VSS CMO VREP OUTP OUTN ENA FC FCB CLAMP GLO GLOB SHP SHN CXB SB2 SB4
 * load gates to vdd in power-down
 xmoff CMO ENA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -11,4 +11,17 @@ xmfcp CMO FCB VREP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 
 
 * output clamp, lvt because nfet_01v8 has no overdrive at 0.9 V outputs and ss_cold
 xmclamp OUTP CLAMP OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+
+* output shunt switch at the common mode
+* native 3.3 V device: an lvt nfet there keeps about 0.1 V of overdrive at ss and 1.62 V, and
+* was 225 ohm per 100 um against 31 ohm for this one
+xmsd SHP GLO SHN VSS sky130_fd_pr__nfet_03v3_nvt w=200 l=0.5 nf=20 ad=29 as=29 pd=225.8 ps=225.8
+
+* outp's low-gain cap to ground
+xmsx CXB GLO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=3.3 as=4.03 pd=22.6 ps=28.2
+
+* source switches of the cs side's switched cells, closed in high gain
+* 0.8 and 3 ohm at tt, so that in high gain m2b and the load cells lose 3 to 5 % of their gm
+xmsn SB2 GLOB VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=117.45 pd=823.2 ps=834.8
+xmsp SB4 GLO VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.15 nf=90 ad=130.5 as=131.23 pd=926.1 ps=931.7
 .ends switches

@@ -1253,3 +1253,49 @@ build/crossings/cross.toml ac --corner ss_hot_lowres --samples 0``): least gain 
 -8.92 dB, S11 with 0.2 pF -8.32 dB, now met, and the outputs 0.89 dB and 4.2 degrees apart. Only
 the ac bench was rerun there; the psrr, noise, loops and wake benches and the other crossings were
 not.
+
+With the gain step drawn, before the outputs' route to the shunt was widened, the ac bench ran on
+the extracted core at the four added crossings in both modes (the scratch configuration recreated with the same four corners; ``signoff sim
+build/crossings/cross.toml ac --corner ss_hot_lowres,ff_hot_lowvdd,ff_cold_highres,ff_hot_highres
+--at gain_lo=0,1 --samples 0``, where ff_hot_lowvdd is ff_hot at 1.62 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - least gain, high / low (dB)
+     - step (dB)
+     - S11 with 0.2 pF, high / low (dB)
+     - balance, high gain
+     - balance, low gain
+   * - ss_hot_lowres
+     - 16.54 / 5.11
+     - 11.64
+     - -8.57 / -10.45
+     - 1.10 dB, 6.1 deg
+     - 0.85 dB, 5.0 deg
+   * - ff_hot_lowvdd
+     - 16.48 / 5.27
+     - 11.37
+     - -8.92 / -10.70
+     - 0.90 dB, 8.7 deg
+     - 1.43 dB, 9.5 deg
+   * - ff_cold_highres
+     - 19.06 / 8.89
+     - 10.32
+     - -9.29 / -10.81
+     - 0.61 dB, 9.2 deg
+     - 2.02 dB, 7.7 deg
+   * - ff_hot_highres
+     - 18.01 / 7.85
+     - 10.33
+     - -9.21 / -10.81
+     - 0.78 dB, 8.7 deg
+     - 2.78 dB, 11.6 deg
+
+The high-gain amplitude balance misses 1 dB at ss_hot_lowres (1.10 dB, 0.89 dB before the gain
+step), where the shunt's and switches' capacitance on OUTP and the removed 0.12 pF cap move the
+outputs' roll-off apart; it is listed in signoff/pending. In low gain the balance misses at three
+of the four crossings, as at the sign-off corners, and the phase reaches 11.6 degrees at
+ff_hot_highres. The noise, psrr, loops and wake benches were not run at the crossings for this
+change.

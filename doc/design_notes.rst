@@ -533,11 +533,16 @@ capacitance. The row stays printed as unmet and stands in signoff/pending. The n
 went from 0.18 to 0.25 dB of margin on the extraction, and on the resistive extraction (``make
 rc-figures``, results/rc_figures.txt) from 5.04 dB, a miss, to 4.96 dB.
 
-Gain step: choice of topology
------------------------------
-The low-gain mode is not drawn yet. This section records the nodal analysis that must choose its
-topology before layout, the switch drive that bounds it, and the first candidate's figures on the
-schematic, which miss rows of both modes.
+Gain step (low-gain mode)
+-------------------------
+GAIN_LO high closes a differential shunt between the outputs, seven sense-resistor units a side
+(56 ohm) with a native 3.3 V nfet between them at the differential virtual ground, opens the
+sources of the common-source side's west cells (72 of M2's 120 fingers to VSS, the plain slice and
+half of the boosted slice of its load, 110 of 184 fingers, to VDD), and switches 0.8 pF onto OUTP
+at its ground end. Opening the same share of M2 and of its load keeps OUTN's current balance, so
+the common-mode loop does not move, and the source switches sit where the gate drive is the whole
+supply. This section records how the topology was chosen, the two candidates, and what each run
+gave.
 
 Switch drive
 ~~~~~~~~~~~~
@@ -576,7 +581,7 @@ common-gate side cannot move, since gm1 + gmb1 + gds1 (22.0 mS of its 25.9 mS at
 match, so OUTN's transconductance must fall to about half in low gain. The shunt alone leaves
 OUTN 11.0 dB above OUTP at tt and 9.5 dB at ss_hot.
 
-The candidate: the shunt as seven sense-resistor units a side (56 ohm) with a native 3.3 V
+The first candidate: the shunt as seven sense-resistor units a side (56 ohm) with a native 3.3 V
 switch of 200 um between them, M2 split 32 to 88 fingers with M2b's coupling opened at the pin
 and grounded in low gain, and 0.4 pF switched onto OUTP at its ground end, so that both outputs
 keep one time constant with the shunt in. At 900 MHz, from the block figures:
@@ -597,8 +602,8 @@ ground (about 24 mS beside the shunt) needs 90 pF or more in series for 3 degree
 and its switch at the capacitor's ground end leaves the capacitor's plate capacitance on OUTN in
 high gain; a ratioed pair to a return node of its own needs 200 pF or more.
 
-What failed
-~~~~~~~~~~~
+First candidate: M2b's coupling switched at the pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 - M2b's gate switched from M2's gate (nfet_01v8, 160 um). At VB2 = 0.85 V at ss_cold the switch
   hardly conducts, M2b's gate floated in high gain and the outputs were 9.1 dB apart at ss_cold
   in high gain. The series switch moved to the pin side of M2b's own coupling capacitor (lvt, at
@@ -608,8 +613,6 @@ What failed
   40 um gave 0.68 dB. Grounding the coupling capacitor's pin side holds the gate through the
   capacitor itself and gave 0.23 dB and 1.2 degrees.
 
-Candidate on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``signoff sim signoff/cusp.toml ac noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_lowres
 --schematic --at gain_lo=0,1`` (and ``--at cpad=0.2e-12`` for S11 with the pad), on a working
 copy that holds the candidate's netlist (pin switch 120 um, ground switch 40 um), against the
@@ -640,11 +643,114 @@ misses in both modes:
   ff_hot with a wider pin switch). balance_db_lo is 1.69 dB at ff_cold and 1.33 dB at ss_hot
   against 1 dB.
 
-Before the step is drawn, the pin capacitance of the series switch must be paid for by an equal
-cut of capacitance on RFIN, or OUTN's transconductance cut by a path that puts no switch at the
-pin, and the low-gain balance must be centred over the process corners. A cascode on M2, which
-would take M2's Miller capacitance off the pin, has not been analysed. A slice of OUTN's pfet
-load whose gate is driven from the inverter output in low gain subtracts from OUTN's
-transconductance without a switch at the pin, but M4a driven so gives about 14 mS (5.5 mS times
-the inverter's gain of 3.1 and a coupling of 0.8, a hand estimate) against the 38 mS needed, and
-more of it takes fingers from M4b's boost, which high gain needs.
+It was not drawn. Every series switch in M2b's gate path puts its junctions on the pin, and a
+cascode on M2, which would take M2's Miller capacitance off the pin to pay for them, was not
+analysed. A slice of OUTN's load driven from the inverter output in low gain would subtract from
+OUTN's transconductance without a switch at the pin, but M4a driven so gives about 14 mS (5.5 mS
+times the inverter's gain of 3.1 and a coupling of 0.8, a hand estimate) against the 38 mS needed.
+
+Drawn design: source switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The cells that low gain takes away are opened at their sources: an 800 um nfet (10 um fingers)
+from M2's west cells to VSS, gate GLOB, and a 900 um pfet from the load's west cells to VDD, gate
+GLO, both below the cs load, where the only other wires are the bottom buses. In high gain they
+add 0.8 and 3 ohm at tt to the sources, 3 to 5 % of those cells' transconductance. The opened
+cells keep their gates, so nothing moves at the pin; in low gain the pin sees less capacitance,
+and S11 improves.
+
+What failed on the way:
+
+- The first split, half of M2 and of its load opened, as the first candidate's transconductance
+  cut suggested, left OUTN 4.1 dB above OUTP at 400 MHz at tt on the schematic, because opened
+  cells also take their output conductance away: OUTN's load fell from 12.3 to about 8 mS, and
+  the balance condition moved with it. Solving the two nodes again with the lower load gave 60 %
+  of M2 and of its load opened.
+- The first capacitance-only extraction of the drawn core gave 13.7 dB of gain and OUTP 8 dB above
+  OUTN at tt. ext2spice hands a node's leftover junction area to the first terminal it meets, and
+  on an instance merged from 74 fingers the count multiplied it, so that 78.8 um2 and 543 um of
+  OUTN junction counted 74 times, several picofarads. In the same extraction it multiplied the
+  junctions on TAIL by 6 and on VREP by 4.
+  layout/merge_fix.awk now spreads a junction larger than one finger's over the instance's
+  fingers (``make layout``).
+- On the corrected extraction the high-gain balance was 1.93 dB (ss_hot) and 12.5 degrees: the
+  shunt, its switch, the outp cap's switch and their wiring put about 0.14 pF on OUTP and 0.11 pF
+  on OUTN (the switched sources couple to OUTN), estimates from the extracted capacitances. Taking out outp's 0.12 pF cap brought it to
+  0.88 dB and 8.5 degrees. A larger cap on OUTN could not be drawn: the kit's MIM is at most 30 um
+  wide and the cs load's gate feed runs under the cap's lower edge.
+- On the resistive extraction (``make rc-figures``) the gain step was 9.51 to 9.90 dB, 1.3 to
+  1.6 dB under the capacitance-only step, below 10 dB at every corner run. The shunt is 127 ohm,
+  and its 0.5 um metal3 straps and OUTP's 0.5 um metal3 column to it add several ohm in series
+  (an estimate from the metals' sheet resistance).
+  The straps went to 1.5 um and the column to 1.5 um (OUTN's metal4 drop to 1.0 um): 9.73 to
+  10.16 dB, still under 10 dB at tt and ss_cold and open in signoff/pending; the rest of the gap
+  has not been traced. The resistive noise figure at ff_hot is 5.05 dB, over the limit there
+  (4.96 dB before the gain step), and the least gain 0.63 to 0.72 dB under the capacitance-only
+  figure (0.45 to 0.69 dB before); both stand open in signoff/pending with their causes above
+  ("Gate feeds on the resistive extraction"), and the gain step's part in them has not been
+  traced.
+
+Figures of ``signoff run signoff/cusp.toml`` on the extracted core of this design, with the
+outputs' route to the shunt widened (above), worst over the five corners and ss_cold_lowres (high
+gain in brackets where a row has both):
+
+==========================  ========================  =======================================
+row                         limit                     low gain (high gain)
+==========================  ========================  =======================================
+gain_step                   10 to 14 dB               10.50 (ss_hot) to 11.91 dB
+s11_lo, s11_pad_lo          -8 dB                     -11.23, -10.41 dB (-9.46, -8.86 dB)
+nf_lo                       8 dB                      7.17 dB at ff_hot (4.78 dB)
+balance_db_lo               1 dB                      1.58 dB at ss_hot, missed (0.94 dB)
+balance_deg_lo              10 degrees                9.62 degrees at ff_hot (8.68 degrees)
+psrr_lo, 20 samples         18 dB                     32.6 dB (33.2 dB)
+supply_band_lo, 20 samples  -10 dB                    -13.67 dB (-13.99 dB)
+cm_pm_lo                    50 degrees                59.1 degrees at ss_cold (66.4 degrees)
+compression_lo              1 dB                      0.04 dB (gain rises by up to 0.27 dB)
+iip3_lo, tt                 0 dBm                     -3.22 dBm, missed (-3.11 dBm)
+step_settle                 0.5 us                    0.083 us at ss_hot
+ready_margin_lo             0 us                      0.052 us at ss_hot (0.040 us)
+pdn_lo, ff_hot              2 uA                      0.019 uA (0.029 uA)
+model_gain_lo               0.5 dB                    0.14 dB at ss_hot
+==========================  ========================  =======================================
+
+In high gain the least gain fell from 17.91 to 17.03 dB (ff_hot), the noise figure at ff_hot rose
+from 4.75 to 4.78 dB, S11 with the pad improved from -8.69 to -8.86 dB, and the balance went from
+0.73 dB and 7.1 degrees to 0.94 dB (ss_hot) and 8.7 degrees (ff_cold). nf_lo reads about
+0.1 dB low: the kit's default thermal noise model gives the conducting native switch a negative
+noise, and the noise bench on the extraction cannot name the device to change its model (the
+model's block bench and noise_shares, on the schematic, use the charge-based model, which reads
+near a resistor of its on-resistance; 6.13 against 6.02 dB at tt on the schematic).
+
+Low-gain balance
+~~~~~~~~~~~~~~~~
+The shunt makes each output the difference of two large terms, so the low-gain balance follows
+the ratio of the two sides' transconductances about three to four times more steeply than the
+high-gain balance does, where each output's own load tracks its side. The ratio moves over the
+corners because M1's current is set through the res_high_po degeneration of the sink and M2's by
+its replica alone: from the model's block figures gm1 + gmb1 is 6 % higher at ss_cold_lowres than
+at tt and gm2 6 % lower, while at ss_hot both fall, gm1 + gmb1 by 12 %. In high gain G1, mostly
+the res_high_po sense unit, follows; the shunt's conductance moves the same way on both outputs
+and cannot. Three attempts, each drawn and run with ``signoff sim signoff/cusp.toml ac
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_lowres --at gain_lo=0,1`` on the extraction
+(amplitude error as OUTP over OUTN, 400 MHz / 960 MHz, and the phase):
+
+1. 44 of M2's fingers kept, 0.6 pF on OUTP: +0.27 (ff_hot) to +2.97 dB (ss_cold_lowres) at
+   400 MHz, phase -7.3 to +7.3 degrees, step 10.56 to 12.03 dB.
+2. 52 kept, 0.6 pF: -2.34 (ff_hot) to +0.48 dB (ss_cold_lowres), phase +3.6 to +17.0 degrees.
+   More of M2 centres the amplitude but turns the phase, since M2's and M4b's currents reach OUTN
+   with different phases.
+3. 48 kept, 0.8 pF: -1.55 (ss_hot, 960 MHz) to +1.26 dB (ss_cold_lowres, 400 MHz), phase -3.9 to
+   +9.7 degrees, step 10.52 to 11.92 dB. Kept.
+
+The spread, about 2.8 dB on the extraction and 2.4 dB on the schematic, is wider than the 2 dB
+that the row allows, whatever the centre. A narrower spread needs M2's current to follow the
+resistor corner as M1's does (the bias), or low-gain loads that track the devices rather than
+res_high_po. balance_db_lo stands in signoff/pending.
+
+iip3_lo
+~~~~~~~
+The low-gain IIP3 at tt is -3.22 dBm on the extraction, against -3.12 dBm in high gain: the shunt
+lowers the output swing, but the third-order products come from the input side (M2, the inverter
+and M4b, driven by the pin as in high gain), as the architecture warned. ``make iip3`` on the
+schematic gives -3.85 and -3.90 dBm, and the input 1 dB compression point rises from -8.5 to
+-0.6 dBm (results/iip3_sweep.txt). No attempt at the row has been made yet; it stands in
+signoff/pending.

@@ -49,16 +49,18 @@ def finish(figure, title, name):
 
 def gain_and_match(run):
     figure, (gain_axes, s11_axes) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
-    for corner in CORNERS:
-        data = columns(run, "ac", corner, "ac_curves.txt")
-        frequency = [f / 1e9 for f in data[0]]
-        gain_axes.plot(frequency, data[1], label=corner)
-        s11_axes.plot(frequency, data[3], label=corner)
+    for number, corner in enumerate(CORNERS):
+        for case, style in ((corner, "-"), (f"{corner}_gain_lo_1", ":")):
+            data = columns(run, "ac", case, "ac_curves.txt")
+            frequency = [f / 1e9 for f in data[0]]
+            label = corner if style == "-" else None
+            gain_axes.plot(frequency, data[1], color=f"C{number}", linestyle=style, label=label)
+            s11_axes.plot(frequency, data[3], color=f"C{number}", linestyle=style, label=label)
     band(gain_axes, 14, "differential gain (dB)")
     band(s11_axes, -8, "S11 (dB)")
     gain_axes.set_xscale("log")
     s11_axes.set_xlabel("frequency (GHz)")
-    finish(figure, f"{SOURCE}, bench ac", "gain_s11.png")
+    finish(figure, f"{SOURCE}, bench ac, high gain solid and low gain dotted", "gain_s11.png")
 
 
 def noise(run):

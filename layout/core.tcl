@@ -9,12 +9,13 @@ proc rf_rows {xmid} {
     set y1 [expr {$y5 + 7.0}]
     set y3 [expr {$y1 + 8.3}]
 
-    # cs load: plain and boosted slices interleaved, mirrored about the centre
+    # cs load: the six cells on the west return through the low-gain switch, the two boosted
+    # cells on the east, nearest the vdd trunk, return to vdd
     set a {pfet_01v8 x 22.5 0.15 9 CMG}
     set b {pfet_01v8 x 92.5 0.15 37 G4B}
     set items {}
     set k 0
-    foreach kind {a b a b b a b a} {
+    foreach kind {a a a a b b b b} {
         incr k
         set item [set $kind]
         lset item 1 m4$kind$k
@@ -26,21 +27,32 @@ proc rf_rows {xmid} {
         tabs_to_line $m4 CMG [expr {$y4 + $side * ($ry4 + 1.0)}] $side
         tabs_to_line $m4 G4B [expr {$y4 + $side * ($ry4 + 2.0)}] $side
     }
-    bars_to_ring $m4 even -1
+    set switched [lrange $m4 0 5]
+    set fixed [lrange $m4 6 7]
+    bars_to_ring $fixed even -1
     dict set net outn_low [bars_to_m4 $m4 odd]
+    # both metal5 straps kept 1.6 um clear of the boundary between the two groups
+    set boundary [expr {[dict get [lindex $fixed 0] cx] - [dict get [lindex $fixed 0] rx] - 0.25}]
+    set gap [list [expr {$boundary - 1.2}] $boundary [expr {$boundary + 1.2}]]
     # clear of outn's balance cap riser at x = 150
-    dict set net vdd_m4 [bars_to_m5 $m4 even {150.0}]
+    dict set net vdd_m4 [bars_to_m5 $fixed even [concat {150.0} $gap]]
+    dict set net sb4 [bars_to_m5 $switched even $gap]
 
-    # cs stage, drains facing the load below
+    # cs stage, drains facing the load below; the two west cells return through the low-gain
+    # switch on metal4, under the vss strap of the two east cells
     set items {}
-    foreach k {1 2 3 4} { lappend items [list nfet_01v8 m2_$k 75 0.15 30 G2] }
+    foreach k {1 2} { lappend items [list nfet_01v8 m2_$k 90 0.15 36 G2] }
+    foreach k {3 4} { lappend items [list nfet_01v8 m2_$k 60 0.15 24 G2] }
     set m2 [row $xmid $y2 1 $items]
     set ry2 [dict get [lindex $m2 0] ry]
     foreach side {1 -1} { tabs_to_line $m2 G2 [expr {$y2 + $side * ($ry2 + 1.0)}] $side }
-    bars_to_ring $m2 even 1
+    set switched [lrange $m2 0 1]
+    set fixed [lrange $m2 2 3]
+    bars_to_ring $fixed even 1
     # up to 0.6 mA a drain stack at ff_hot, so two cuts a level
     dict set net outn_high [bars_to_m4 $m2 odd stack24w]
-    dict set net vss_m2 [bars_to_m5 $m2 even]
+    dict set net vss_m2 [bars_to_m5 $fixed even]
+    dict set net sb2 [bars_to_m4 $switched even stack24w]
 
     # cg sink, 100 um in four cells of ten fingers
     set items {}
@@ -266,10 +278,8 @@ proc rf_wires {} {
     stack34w 131.0 $yg3a
     hwire metal3 131.0 164.55 $yg3a 0.5
 
-    # outp's time-constant cap and the supply slice gate cap above the cg load, bottom plates
-    # strapped to a vss drop from the cg stage ring
-    set cbalp [mim cbalp 133.5 90.5 6 10 1 0]
-    vwire metal4 133.0 $yop [expr {[lindex $cbalp 1] + 1.0}] 0.5
+    # supply slice gate cap above the cg load, bottom plate strapped to a vss drop from the cg
+    # stage ring
     set cg3a [mim cg3a 150.8 91.3 20 11.5 1 0]
     stack34w 150.0 $yg3a
     vwire metal4 150.0 $yg3a [expr {[lindex $cg3a 1] + 1.0}] 1.0
@@ -669,6 +679,124 @@ proc cm_block {x0 y0} {
     return $pins
 }
 
+# low-gain mode: source switches of the cs side below its load, output shunt and outp's cap
+# below the common-mode region, gate pins on the bottom edge
+proc gain_step {} {
+    global dev net pins
+    set ::wide_trim 0.14
+    lassign [dict get $net buses] yin yon yop ysink
+
+    # switched m2 cells: sources on a metal4 strip over the row, west and down past the load
+    set points [dict get $net sb2]
+    set xs {}
+    foreach p $points { lappend xs [lindex $p 0] }
+    set east [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
+    # below the body ties at the west ends of the sink and cg rows
+    rect metal4 59.0 56.5 $east 59.9
+    rect metal4 59.0 20.0 63.0 59.9
+
+    # m2 source switch, 800 um in 10 um fingers, drains up to the strip, sources to the vss trunk
+    set sw [row 82.0 14.0 0 [list {nfet_01v8 msn 800 0.15 80 GLOB}]]
+    tabs_to_line $sw GLOB 7.2 -1
+    hwire metal3 [expr {[dict get [lindex $sw 0] cx] - [dict get [lindex $sw 0] rx]}] 105.25 7.2 0.5
+    bars_to_ring $sw even -1
+    foreach p [bars_to_m4 $sw odd stack24w] {
+        lassign $p x y
+        vwire metal4 $x $y 21.5 0.9
+    }
+    rect metal4 59.0 20.0 102.0 21.5
+    set vss [bars_to_m5 $sw even]
+    set x2 [expr {[lindex $vss end 0] + 0.8}]
+    rect metal5 50.0 9.5 $x2 13.5
+    dict set pins GLOB [list metal3 104.75 0 105.25 1.0]
+    vwire metal3 105.0 0 7.45 0.5
+
+    # m4 source switch, 900 um in 10 um fingers, drains up to the switched cells' strap
+    set sw [row 96.0 31.0 0 [list {pfet_01v8 msp 900 0.15 90 GLO}]]
+    tabs_to_line $sw GLO 24.2 -1
+    hwire metal3 [expr {[dict get [lindex $sw 0] cx] - [dict get [lindex $sw 0] rx]}] 120.25 24.2 0.5
+    bars_to_ring $sw even -1
+    set strap [dict get $net sb4]
+    set ys {}
+    foreach p $strap { lappend ys [lindex $p 1] }
+    set ystrap [tcl::mathfunc::min {*}$ys]
+    foreach p [bars_to_m4 $sw odd stack24w] {
+        lassign $p x y
+        vwire metal4 $x $y [expr {$ystrap - 2.0}] 0.9
+        m4_to_m5 $x [expr {$ystrap - 2.0}]
+    }
+    set vdd [bars_to_m5 $sw even]
+    set x1 [expr {[lindex $vdd 0 0] - 0.8}]
+    set x2 [expr {[lindex $vdd end 0] + 0.8}]
+    rect metal5 $x1 21.5 $x2 [expr {[lindex $vdd 0 1] + 0.8}]
+    rect metal5 $x2 21.5 167.0 24.5
+    dict set pins GLO [list metal3 119.75 0 120.25 1.0]
+    vwire metal3 120.0 0 24.45 0.5
+
+    # gate line east to the shunt and outp's cap, over the bottom buses on metal4, past the
+    # common-mode columns on metal3
+    stack34 120.0 4.5
+    hwire metal4 120.0 187.25 4.5 0.5
+    stack34 187.0 4.5
+    hwire metal3 186.75 300.25 4.5 0.5
+
+    # vss along the bottom bus, east under the common-mode region
+    hwire metal4 181.0 300.0 3.0 1.0
+
+    # outp down a metal3 column beside the vdd trunk, outn down its join column, both wide
+    # because they are in series with the 127 ohm shunt
+    stack34 174.0 $yop
+    vwire metal3 174.0 14.0 $yop 1.5
+    stack34 174.0 14.0
+    rect metal4 173.75 13.4 240.0 16.4
+    vwire metal4 179.25 37.5 $yon 1.0
+    rect metal4 179.0 36.6 240.0 39.0
+
+    # shunt: seven sense units a side, outp to shp below, shn to outn above
+    foreach k {0 1 2 3 4 5 6} {
+        set x [expr {192.0 + 7.6 * $k}]
+        lassign [res 5p73 rdp$k $x 20.0 5.77] rx top bottom
+        stack24 $rx $bottom
+        stack23 $rx $top
+        lassign [res 5p73 rdn$k $x 33.0 5.77] rx top bottom
+        stack23 $rx $bottom
+        stack24 $rx $top
+    }
+    set shp_y [expr {20.0 + 5.77 / 2.0 + 1.0}]
+    set shn_y [expr {33.0 - 5.77 / 2.0 - 1.0}]
+
+    # shunt switch, native 3.3 V device for drive at the output common mode
+    set sd [row 254.0 26.5 0 [list {nfet_03v3_nvt msd 200 0.5 20 GLO}]]
+    set d [lindex $sd 0]
+    tabs_to_line $sd GLO 19.5 -1
+    bars_to_m4 $sd even stack23
+    bars_to_m4 $sd odd stack23
+    set east [expr {[dict get $d cx] + [dict get $d rx]}]
+    hwire metal3 191.0 $east $shp_y 1.5
+    hwire metal3 191.0 $east $shn_y 1.5
+    set xg [expr {[dict get $d cx] - [dict get $d rx] - 1.0}]
+    hwire metal3 [expr {$xg - 0.25}] $east 19.5 0.5
+    vwire metal3 $xg 4.5 19.75 0.5
+
+    # outp's low-gain cap, its bottom plate switched to vss
+    set cx [mim cx 280.0 19.0 20 20 1 0]
+    rect metal4 240.0 13.4 [expr {[lindex $cx 0] + 1.0}] 16.4
+    set sx [row 296.0 14.0 0 [list {nfet_01v8 msx 20 0.15 8 GLO}]]
+    tabs_to_line $sx GLO 10.97 -1
+    vwire metal3 300.0 4.5 11.22 0.5
+    hwire metal3 [expr {[dict get [lindex $sx 0] cx] - [dict get [lindex $sx 0] rx]}] 300.25 10.97 0.5
+    bars_to_ring $sx even -1
+    foreach p [bars_to_m4 $sx even] {
+        lassign $p x y
+        vwire metal4 $x 3.0 $y 0.5
+    }
+    foreach p [bars_to_m4 $sx odd stack23] {
+        lassign $p x y
+        hwire metal3 [lindex $cx 4] $x $y 0.5
+    }
+    unset ::wide_trim
+}
+
 # connections between the rf part and the common-mode region, bottom-edge pins
 proc join_regions {x0 y0 cm} {
     global pins net
@@ -728,6 +856,13 @@ proc supply_network {} {
 
     # cs stage and the degeneration units on one finger
     set strap [finger [concat [dict get $net vss_m2] [dict get $net vss_rdeg]] [lindex $vss 1] 6.0]
+
+    # switched cs load cells on a strap of their own, down to the switch below
+    set xs {}
+    set ys {}
+    foreach p [dict get $net sb4] { lappend xs [lindex $p 0]; lappend ys [lindex $p 1] }
+    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 3.0}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 3.0}]
     set top [lindex $strap 3]
     foreach r {m5 m1} {
         lassign [dict get $net tie_$r] x y
@@ -749,6 +884,7 @@ set net {}
 set pins {}
 rf_rows 114.0
 rf_wires
+gain_step
 inverter
 set x0 186.0
 set y0 39.25
@@ -760,7 +896,7 @@ foreach name {SINK} { probe_label $name {*}[dict get $pins $name]; dict unset pi
 probe_label INVO {*}[dict get $net invo]
 probe_label MID {*}[lrange [dict get $cm MID] 0 end]
 probe_label TAIL {*}[lrange [dict get $cm TAIL] 0 end]
-foreach name {VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP} {
+foreach name {VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB} {
     pin $name {*}[dict get $pins $name]
 }
 

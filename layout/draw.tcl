@@ -74,9 +74,10 @@ proc mos {gen name cx cy w l nf {flip 0} {tabstep 6.0} args} {
     # source and drain bars
     set x1 [expr {[lindex $strips 0] - 0.13}]
     set x2 [expr {[lindex $strips end] + 0.13}]
-    # bars over 3 um wide need the wider metal2 spacing
+    # bars over 3 um wide need the wider metal2 spacing, and in long rows of wide fingers
+    # (wide_trim) a bar is over 3 um both ways, so it keeps 0.28 um from the gate tabs too
     set gap [expr {$hw > 1.5 ? 0.15 : 0.07}]
-    set trim [expr {$hw > 1.5 ? 0.1 : 0.02}]
+    set trim [expr {$hw > 1.5 ? ([info exists ::wide_trim] ? $::wide_trim : 0.1) : 0.02}]
     set upper [list $x1 [expr {$cy + $gap}] $x2 [expr {$cy + $hw - $trim}]]
     set lower [list $x1 [expr {$cy - $hw + $trim}] $x2 [expr {$cy - $gap}]]
     rect metal2 {*}$upper

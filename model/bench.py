@@ -22,17 +22,42 @@ PARAMETERS = [
     ("NOISE_M1", "noise_m1", 1.0), ("NOISE_M5", "noise_m5", 1.0), ("NOISE_M2", "noise_m2", 1.0),
     ("NOISE_M3", "noise_m3", 1.0), ("NOISE_M4", "noise_m4", 1.0),
     ("NOISE_INVERTER", "noise_inverter", 1.0), ("NOISE_SENSE", "noise_sense", 1.0),
-    ("NOISE_REST", "noise_rest", 1.0),
+    ("NOISE_STEP", "noise_step", 1.0), ("NOISE_REST", "noise_rest", 1.0),
     ("SUPPLY_1MHZ_DB", "supply_1mhz_db", 1.0), ("SUPPLY_10MHZ_DB", "supply_10mhz_db", 1.0),
     ("IDD_OFF_UA", "idd_off_ua", 1.0), ("IDD_SETTLE_MA", "idd_settle_ma", 1.0),
     ("IDD_CHARGE_MA", "idd_charge_ma", 1.0), ("IDD_READY_MA", "idd_ready_ma", 1.0),
+]
+
+# the same block benches in low gain, where the admittance matrix takes the place of G1 to C2
+LOW_GAIN_PARAMETERS = [
+    ("GM1_LO", "gm1", 1.0), ("GMB1_LO", "gmb1", 1.0), ("GDS1_LO", "gds1", 1.0),
+    ("GM2_LO", "gm2", 1.0), ("GM3B_LO", "gm3b", 1.0), ("GM4B_LO", "gm4b", 1.0),
+    ("K1_LO", "k1", 1.0), ("K2_LO", "k2", 1.0), ("AK3_LO", "ak3", 1.0), ("K4_LO", "k4", 1.0),
+    ("FHP2_LO", "fhp2_mhz", 1e6), ("FHP3_LO", "fhp3_mhz", 1e6), ("FHP4_LO", "fhp4_mhz", 1e6),
+    ("G11_LO", "g11_ms", 1e-3), ("C11_LO", "c11_ff", 1e-15),
+    ("G12_LO", "g12_ms", 1e-3), ("C12_LO", "c12_ff", 1e-15),
+    ("G21_LO", "g21_ms", 1e-3), ("C21_LO", "c21_ff", 1e-15),
+    ("G22_LO", "g22_ms", 1e-3), ("C22_LO", "c22_ff", 1e-15),
+    ("NOISE_M1_LO", "noise_m1", 1.0), ("NOISE_M5_LO", "noise_m5", 1.0),
+    ("NOISE_M2_LO", "noise_m2", 1.0), ("NOISE_M3_LO", "noise_m3", 1.0),
+    ("NOISE_M4_LO", "noise_m4", 1.0), ("NOISE_INVERTER_LO", "noise_inverter", 1.0),
+    ("NOISE_SENSE_LO", "noise_sense", 1.0), ("NOISE_STEP_LO", "noise_step", 1.0),
+    ("NOISE_REST_LO", "noise_rest", 1.0),
+    ("SUPPLY_1MHZ_LO_DB", "supply_1mhz_db", 1.0), ("SUPPLY_10MHZ_LO_DB", "supply_10mhz_db", 1.0),
+    ("IDD_OFF_LO_UA", "idd_off_ua", 1.0), ("IDD_SETTLE_LO_MA", "idd_settle_ma", 1.0),
+    ("IDD_CHARGE_LO_MA", "idd_charge_ma", 1.0), ("IDD_READY_LO_MA", "idd_ready_ma", 1.0),
 ]
 
 MODEL_FIGURES = ["gain_900_db", "nf_db", "psrr_db", "supply_1mhz_db", "supply_10mhz_db",
                  "idd_off_ua", "idd_sync_ma", "idd_charge_ma", "idd_settle_ma", "idd_ready_ma",
                  "wake0_us", "wake15_us"]
 
+LOW_GAIN_FIGURES = ["gain_lo_900_db", "nf_lo_db", "psrr_lo_db", "supply_1mhz_lo_db",
+                    "supply_10mhz_lo_db", "idd_off_lo_ua", "idd_sync_lo_ma", "idd_charge_lo_ma",
+                    "idd_settle_lo_ma", "idd_ready_lo_ma"]
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+GAIN_MODE = re.compile(r"^\s*\.param\s+gain_lo\s*=", re.IGNORECASE)
 WAKE = re.compile(r'`WAKE_CORNER\(\s*"([^"]+)"\s*,\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)')
 
 
@@ -111,6 +136,15 @@ def largest_difference(model, schematic):
     return worst
 
 
+def parameters(high, low):
+    """Model parameters from the block benches in high and in low gain."""
+    need(high, [figure for _, figure, _ in PARAMETERS], "model/blocks.sp in high gain")
+    need(low, [figure for _, figure, _ in LOW_GAIN_PARAMETERS], "model/blocks.sp in low gain")
+    values = {parameter: high[figure] * scale for parameter, figure, scale in PARAMETERS}
+    values.update({parameter: low[figure] * scale for parameter, figure, scale in LOW_GAIN_PARAMETERS})
+    return values
+
+
 def cells(root, netlist, work):
     """The bias as signoff gives it, the core's blocks from the schematic, and the fixtures."""
     parts = [netlist] + [os.path.join(root, "circuits", f"{name}.spice") for name in CORE_FILES]
@@ -123,14 +157,26 @@ def cells(root, netlist, work):
                 out.write(f.read() + "\n")
 
 
-def deck(source, header, work, name):
-    """A project deck with its own includes replaced by the corner's header and the cells."""
+def deck(source, header, cells_path, work, name, gain_lo):
+    """A project deck with its own includes replaced by the corner's header and the cells, in
+    the gain mode asked for."""
     with open(source) as f:
         lines = f.read().splitlines()
     kept = [l for l in lines[1:] if not re.match(r"^\s*\.include\s+(\$ROOT/|header\.spice|cells\.spice)", l)]
-    includes = [f".include {header}", ".include model_cells.spice"]
+    modes = [i for i, l in enumerate(kept) if GAIN_MODE.match(l)]
+    if len(modes) != 1:
+        raise BenchError(f"{source} sets gain_lo {len(modes)} times, not once")
+    kept[modes[0]] = f".param gain_lo={gain_lo}"
+    includes = [f".include {header}", f".include {cells_path}"]
     with open(os.path.join(work, name), "w") as out:
         out.write("\n".join([lines[0]] + includes + kept) + "\n")
+
+
+def free_of_gain_mode(header):
+    """Fails on a header that sets gain_lo, which a deck's own .param does not reliably override."""
+    with open(header) as f:
+        if any(GAIN_MODE.match(line) for line in f):
+            raise BenchError(f"{header} sets gain_lo; the model bench runs both gain modes itself")
 
 
 def main():
@@ -147,18 +193,24 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
 
+    free_of_gain_mode(header)
     cells(root, netlist, work)
+    cells_path = os.path.join(work, "model_cells.spice")
+    low_work = os.path.join(work, "gain_lo")
+    os.makedirs(low_work, exist_ok=True)
 
-    # block benches
-    deck(os.path.join(root, "model", "blocks.sp"), header, work, "blocks.sp")
-    blocks = figures(run(["ngspice", "-b", "blocks.sp"], work, "blocks.log"))
-    need(blocks, [figure for _, figure, _ in PARAMETERS], "model/blocks.sp")
+    # block benches in each gain mode
+    blocks = {}
+    for gain_lo, folder in ((0, work), (1, low_work)):
+        deck(os.path.join(root, "model", "blocks.sp"), header, cells_path, folder, "blocks.sp", gain_lo)
+        blocks[gain_lo] = figures(run(["ngspice", "-b", "blocks.sp"], folder, "blocks.log"))
+    values = parameters(blocks[0], blocks[1])
     wake0, wake15 = wake_delay(os.path.join(root, "model", "wake_delay.svh"), corner)
 
     with open(os.path.join(work, "params.svh"), "w") as out:
         out.write(f"// written by model/bench.py from model/blocks.sp at {corner}\n")
-        for parameter, figure, scale in PARAMETERS:
-            out.write(f"localparam real {parameter} = {blocks[figure] * scale:.9e};\n")
+        for parameter, value in values.items():
+            out.write(f"localparam real {parameter} = {value:.9e};\n")
         out.write(f"localparam real WAKE0_US = {wake0:.9e};\n")
         out.write(f"localparam real WAKE15_US = {wake15:.9e};\n")
 
@@ -168,22 +220,27 @@ def main():
         work, "iverilog.log")
     model_log = run(["vvp", "-n", "model.vvp"], work, "model.log")
     model = figures(model_log)
-    need(model, MODEL_FIGURES, "model/model_tb.sv")
+    need(model, MODEL_FIGURES + LOW_GAIN_FIGURES, "model/model_tb.sv")
     model_curve = [(float(f), float(g)) for _, f, g in
                    (line.split() for line in model_log.splitlines() if line.startswith("gain "))]
     if len(model_curve) < 2:
         raise BenchError("model/model_tb.sv printed no gain curve")
 
     # the schematic's gain at the same corner, from the ac bench itself
-    deck(os.path.join(root, "benches", "ac.sp"), header, work, "ac.sp")
+    deck(os.path.join(root, "benches", "ac.sp"), header, cells_path, work, "ac.sp", 0)
     schematic = figures(run(["ngspice", "-b", "ac.sp"], work, "ac.log"))
-    need(schematic, ["gain_900_db"], "benches/ac.sp")
+    need(schematic, ["gain_900_db"], "benches/ac.sp in high gain")
     schematic_curve = curve(os.path.join(work, "ac_curves.txt"))
+    deck(os.path.join(root, "benches", "ac.sp"), header, cells_path, low_work, "ac.sp", 1)
+    schematic_lo = figures(run(["ngspice", "-b", "ac.sp"], low_work, "ac.log"))
+    need(schematic_lo, ["gain_900_db"], "benches/ac.sp in low gain")
 
     print(f"gain_err_db = {largest_difference(model_curve, schematic_curve):.4f}")
-    for name in MODEL_FIGURES:
+    print(f"gain_lo_err_db = {abs(model['gain_lo_900_db'] - schematic_lo['gain_900_db']):.4f}")
+    for name in MODEL_FIGURES + LOW_GAIN_FIGURES:
         print(f"model_{name} = {model[name]:.4f}")
     print(f"schematic_gain_900_db = {schematic['gain_900_db']:.4f}")
+    print(f"schematic_gain_lo_900_db = {schematic_lo['gain_900_db']:.4f}")
 
 
 if __name__ == "__main__":

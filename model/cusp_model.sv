@@ -1,6 +1,6 @@
 // real-number model of cusp. small-signal parameters come from the block
-// benches of model/blocks.sp at one corner; the wake-up delay comes from the
-// wake bench at fc_cyc 0 and 15
+// benches of model/blocks.sp at one corner, in each gain mode; the wake-up
+// delay comes from the wake bench at fc_cyc 0 and 15
 module cusp_model #(
     // time base of tick
     parameter real TICK_NS   = 1.0,
@@ -39,6 +39,7 @@ module cusp_model #(
     parameter real NOISE_M4       = 0.0,
     parameter real NOISE_INVERTER = 0.0,
     parameter real NOISE_SENSE    = 0.0,
+    parameter real NOISE_STEP     = 0.0,
     parameter real NOISE_REST     = 0.0,
 
     // supply to differential output (dB)
@@ -49,13 +50,56 @@ module cusp_model #(
     parameter real IDD_OFF_UA    = 0.0,
     parameter real IDD_SETTLE_MA = 0.0,
     parameter real IDD_CHARGE_MA = 0.0,
-    parameter real IDD_READY_MA  = 0.0
+    parameter real IDD_READY_MA  = 0.0,
+
+    // low gain: transconductances and gate drives, m1's gate included
+    parameter real GM1_LO  = 0.0,
+    parameter real GMB1_LO = 0.0,
+    parameter real GDS1_LO = 0.0,
+    parameter real GM2_LO  = 0.0,
+    parameter real GM3B_LO = 0.0,
+    parameter real GM4B_LO = 0.0,
+    parameter real K1_LO   = 0.0,
+    parameter real K2_LO   = 0.0,
+    parameter real AK3_LO  = 0.0,
+    parameter real K4_LO   = 0.0,
+    parameter real FHP2_LO = 1.0,
+    parameter real FHP3_LO = 1.0,
+    parameter real FHP4_LO = 1.0,
+
+    // low gain: output admittance matrix with the pin at ac ground (S, F)
+    parameter real G11_LO = 1.0,
+    parameter real C11_LO = 0.0,
+    parameter real G12_LO = 0.0,
+    parameter real C12_LO = 0.0,
+    parameter real G21_LO = 0.0,
+    parameter real C21_LO = 0.0,
+    parameter real G22_LO = 1.0,
+    parameter real C22_LO = 0.0,
+
+    // low gain: noise, supply coupling and supply currents as above
+    parameter real NOISE_M1_LO       = 0.0,
+    parameter real NOISE_M5_LO       = 0.0,
+    parameter real NOISE_M2_LO       = 0.0,
+    parameter real NOISE_M3_LO       = 0.0,
+    parameter real NOISE_M4_LO       = 0.0,
+    parameter real NOISE_INVERTER_LO = 0.0,
+    parameter real NOISE_SENSE_LO    = 0.0,
+    parameter real NOISE_STEP_LO     = 0.0,
+    parameter real NOISE_REST_LO     = 0.0,
+    parameter real SUPPLY_1MHZ_LO_DB  = 0.0,
+    parameter real SUPPLY_10MHZ_LO_DB = 0.0,
+    parameter real IDD_OFF_LO_UA    = 0.0,
+    parameter real IDD_SETTLE_LO_MA = 0.0,
+    parameter real IDD_CHARGE_LO_MA = 0.0,
+    parameter real IDD_READY_LO_MA  = 0.0
 ) (
     input  logic       tick,
     input  logic       en,
     input  logic [3:0] fc_cyc,
     input  logic       fc,
     input  logic       clamp,
+    input  logic       gain_lo,
     input  real        freq_hz,
     output logic       valid,
     output real        gain_db,
@@ -103,27 +147,71 @@ module cusp_model #(
     return 10.0 * $log10(g_re * g_re + g_im * g_im);
   endfunction
 
+  // differential gain from the pin in low gain, where the shunt couples the outputs:
+  //   [Y11 Y12; Y21 Y22] [vp; vn] = [i1; -i2],  Y(f) = G + j 2 pi f C
+  //   G(f) = vp - vn = (i1 (Y22 + Y21) + i2 (Y11 + Y12)) / (Y11 Y22 - Y12 Y21)
+  //   i1 = gm1 (1 - k1) + gmb1 + gds1 + |a| k3 gm3b,  i2 = k2 gm2 + k4 gm4b
+  // m1's gate follows the pin by k1, about 5 %, through its bias. gain_at leaves k1 out, and
+  // there it nearly cancels the coupling between the outputs that gain_at also leaves out
+  function automatic real gain_lo_at(input real f);
+    real w, i1_re, i1_im, i2_re, i2_im;
+    real y11_re, y11_im, y12_re, y12_im, y21_re, y21_im, y22_re, y22_im;
+    real yp_re, yp_im, yn_re, yn_im, num_re, num_im, det_re, det_im;
+    w = 2.0 * PI * f;
+
+    i1_re = GM1_LO * (1.0 - K1_LO) + GMB1_LO + GDS1_LO + AK3_LO * GM3B_LO * highpass_re(f, FHP3_LO);
+    i1_im = AK3_LO * GM3B_LO * highpass_im(f, FHP3_LO);
+    i2_re = K2_LO * GM2_LO * highpass_re(f, FHP2_LO) + K4_LO * GM4B_LO * highpass_re(f, FHP4_LO);
+    i2_im = K2_LO * GM2_LO * highpass_im(f, FHP2_LO) + K4_LO * GM4B_LO * highpass_im(f, FHP4_LO);
+
+    y11_re = G11_LO;
+    y11_im = w * C11_LO;
+    y12_re = G12_LO;
+    y12_im = w * C12_LO;
+    y21_re = G21_LO;
+    y21_im = w * C21_LO;
+    y22_re = G22_LO;
+    y22_im = w * C22_LO;
+
+    // each output's admittance to ground
+    yp_re = y11_re + y12_re;
+    yp_im = y11_im + y12_im;
+    yn_re = y22_re + y21_re;
+    yn_im = y22_im + y21_im;
+
+    num_re = i1_re * yn_re - i1_im * yn_im + i2_re * yp_re - i2_im * yp_im;
+    num_im = i1_re * yn_im + i1_im * yn_re + i2_re * yp_im + i2_im * yp_re;
+    det_re = y11_re * y22_re - y11_im * y22_im - (y12_re * y21_re - y12_im * y21_im);
+    det_im = y11_re * y22_im + y11_im * y22_re - (y12_re * y21_im + y12_im * y21_re);
+    return 10.0 * $log10((num_re * num_re + num_im * num_im) / (det_re * det_re + det_im * det_im));
+  endfunction
+
   // noise factor is one plus the sum of the contributor terms
   localparam real NOISE_FACTOR = 1.0 + NOISE_M1 + NOISE_M5 + NOISE_M2 + NOISE_M3 + NOISE_M4
-                                 + NOISE_INVERTER + NOISE_SENSE + NOISE_REST;
+                                 + NOISE_INVERTER + NOISE_SENSE + NOISE_STEP + NOISE_REST;
+  localparam real NOISE_FACTOR_LO = 1.0 + NOISE_M1_LO + NOISE_M5_LO + NOISE_M2_LO + NOISE_M3_LO
+                                    + NOISE_M4_LO + NOISE_INVERTER_LO + NOISE_SENSE_LO
+                                    + NOISE_STEP_LO + NOISE_REST_LO;
 
   // supply coupling, straight in log frequency between 1 and 10 MHz
-  function automatic real supply_at(input real f);
+  function automatic real supply_at(input real f, input real at_1mhz_db, input real at_10mhz_db);
     real decade;
     decade = $log10(f / 1.0e6);
     if (decade < 0.0) decade = 0.0;
     if (decade > 1.0) decade = 1.0;
-    return SUPPLY_1MHZ_DB + (SUPPLY_10MHZ_DB - SUPPLY_1MHZ_DB) * decade;
+    return at_1mhz_db + (at_10mhz_db - at_1mhz_db) * decade;
   endfunction
 
-  assign gain_db   = gain_at(freq_hz);
-  assign nf_db     = 10.0 * $log10(NOISE_FACTOR);
-  assign supply_db = supply_at(freq_hz);
+  assign gain_db   = gain_lo ? gain_lo_at(freq_hz) : gain_at(freq_hz);
+  assign nf_db     = gain_lo ? 10.0 * $log10(NOISE_FACTOR_LO) : 10.0 * $log10(NOISE_FACTOR);
+  assign supply_db = gain_lo ? supply_at(freq_hz, SUPPLY_1MHZ_LO_DB, SUPPLY_10MHZ_LO_DB) :
+                               supply_at(freq_hz, SUPPLY_1MHZ_DB, SUPPLY_10MHZ_DB);
 
   // power state from the control pins: off, charge, ready, else sync or settle
-  assign idd_ma = !en    ? IDD_OFF_UA / 1000.0 :
-                  fc     ? IDD_CHARGE_MA :
-                  !clamp ? IDD_READY_MA : IDD_SETTLE_MA;
+  assign idd_ma = !en    ? (gain_lo ? IDD_OFF_LO_UA : IDD_OFF_UA) / 1000.0 :
+                  fc     ? (gain_lo ? IDD_CHARGE_LO_MA : IDD_CHARGE_MA) :
+                  !clamp ? (gain_lo ? IDD_READY_LO_MA : IDD_READY_MA) :
+                           (gain_lo ? IDD_SETTLE_LO_MA : IDD_SETTLE_MA);
 
   // wake-up delay in ticks, linear in the fast-charge count
   localparam int WAKE0_TICKS  = int'(WAKE0_US * 1000.0 / TICK_NS);

@@ -103,6 +103,38 @@ class Settling(unittest.TestCase):
         self.assertGreater(values["cm_settle_us"], 2.0)
 
 
+class GainStep(unittest.TestCase):
+    # a gain of 10 falling to 2.5 comes within 0.5 dB of it after ln(7.5 / 0.148) time constants,
+    # and the five-period window reads it about 2.8 ns late
+    def test_gain_settles_last(self):
+        values = run_bench("step", "step_standin.spice")
+        self.assertAlmostEqual(values["step_hi_db"], 20, delta=0.05)
+        self.assertAlmostEqual(values["step_lo_db"], 20 * math.log10(2.5), delta=0.05)
+        expected = 20e-3 * math.log(7.5 / (7.5 - (10 - 2.5 * 10 ** (0.5 / 20)))) + 2.8e-3
+        self.assertAlmostEqual(values["step_settle_us"], expected, delta=0.002)
+
+    def test_common_mode_settles_last(self):
+        # 0.05 V decaying into a band of 2 % of 0.75 V
+        values = run_bench("step", "step_standin.spice", standin_cm_tau=100e-9)
+        self.assertAlmostEqual(values["step_settle_us"], 0.1 * math.log(0.05 / 0.015) + 2.8e-3, delta=0.002)
+
+    def test_drift_at_the_end_never_settles(self):
+        # 600 ns still moves at the end of each 1.2 us hold
+        values = run_bench("step", "step_standin.spice", standin_cm_tau=600e-9)
+        self.assertAlmostEqual(values["step_settle_us"], 1.2, delta=0.001)
+
+
+class Compression(unittest.TestCase):
+    def test_known_cubic(self):
+        # -10 dBm gives 0.1 V at the terminated pin, -40 dBm 3.16 mV
+        for cubic in (-100, -200, 100):
+            values = run_bench("compress", "iip3_standin.spice", standin_cubic=cubic)
+            small = 10 + 0.75 * cubic * 0.00316 ** 2
+            large = 10 + 0.75 * cubic * 0.1 ** 2
+            self.assertAlmostEqual(values["pin_dbm"], -10, delta=0.01)
+            self.assertAlmostEqual(values["compression_db"], 20 * math.log10(small / large), delta=0.02)
+
+
 class NoiseFigure(unittest.TestCase):
     def test_resistive_terminations(self):
         excess = 300.15 / 290

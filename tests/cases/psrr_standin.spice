@@ -2,7 +2,7 @@
 * outp carries the supply through a low-pass or, with standin_kind at 1, a high-pass
 .param standin_gain=0.5 standin_corner=500e6 standin_kind=0
 
-.subckt lna VDD VSS RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP
+.subckt lna VDD VSS RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB
 rin RFIN 0 50
 eripple NV 0 VDD 0 1
 rf NV NF 1k

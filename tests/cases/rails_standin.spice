@@ -13,7 +13,7 @@ rvss2 VSS__label2xn2 VSS__label2xt1 {standin_rvss}
 rvss1 VSS__label2xt1 VSS {standin_rvss}
 .ends core
 
-.subckt lna VDD VSS RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP
+.subckt lna VDD VSS RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB
 xcore VDD VSS RFIN OUTP OUTN core
 ribias IBIAS VSS 10k
 .ends lna
