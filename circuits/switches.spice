@@ -15,9 +15,10 @@ xmclamp OUTP CLAMP OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35
 * output shunt switch at the common mode
 * native 3.3 V device: an lvt nfet there keeps about 0.1 V of overdrive at ss and 1.62 V, and
 * was 225 ohm per 100 um against 31 ohm for this one
+* 200 um, 15 ohm at tt and 30 ohm at ss_hot, a tenth to a fifth of the 112 ohm of resistors
 xmsd SHP GLO SHN VSS sky130_fd_pr__nfet_03v3_nvt w=200 l=0.5 nf=20 ad=29 as=29 pd=225.8 ps=225.8
 
-* outp's low-gain cap to ground
+* outp's low-gain cap to ground, 20 um for about 30 ohm beside the cap's 200 ohm at 960 MHz
 xmsx CXB GLO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=3.3 as=4.03 pd=22.6 ps=28.2
 
 * source switches of the cs side's switched cells, closed in high gain
