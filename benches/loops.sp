@@ -18,7 +18,7 @@ icmprobe 0 CMG dc 0 ac 0
 vinvprobe INVG INVF dc 0 ac 0
 iinvprobe 0 INVG dc 0 ac 0
 
-xcore VDD 0 RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB core
+xcore VDD 0 RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB GLO core
 xmode VDD GLO GLOB gain_mode
 xbias VDD 0 IBIAS VCG VB5 VB2 VPB VTAIL IREF VREP ENA ENB FC FCB bias
 xloadp OUTP 0 mixer_load
@@ -67,9 +67,19 @@ let ti = i(vinvprobe) / (1 - i(vinvprobe))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_deg = 180 / pi * cph(loop)
-meas ac inv_ugf_hz when loop_mag=1 fall=1
-meas ac inv_phase_deg find loop_deg when loop_mag=1 fall=1
-let inv_pm_deg = 180 + inv_phase_deg
-print inv_pm_deg
+let inv_peak = vecmax(loop_mag)
+let inv_peak_db = db(inv_peak)
+print inv_peak_db
+* in low gain the inverter's second diode takes its gain near one, and at the fast corners the
+* loop gain stays under one at every frequency: such a loop cannot oscillate and has no crossing
+* to measure, so the margin is printed only where the loop reaches one
+if inv_peak ge 1
+  meas ac inv_ugf_hz when loop_mag=1 fall=1
+  meas ac inv_phase_deg find loop_deg when loop_mag=1 fall=1
+  let inv_pm_deg = 180 + inv_phase_deg
+  print inv_pm_deg
+else
+  echo "inverter loop gain under one at every frequency: no crossing, no phase margin"
+end
 .endc
 .end

@@ -36,10 +36,10 @@ let share_m5 = (onoise_total.m.xdut.xcore.xcg.xm5.msky130_fd_pr__nfet_01v8^2 + o
 let share_m2 = (onoise_total.m.xdut.xcore.xcs.xm2a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xcs.xm2b.msky130_fd_pr__nfet_01v8^2) / total
 let share_m3 = (onoise_total.m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3c.msky130_fd_pr__pfet_01v8^2) / total
 let share_m4 = (onoise_total.m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b2.msky130_fd_pr__pfet_01v8^2) / total
-let share_inverter = (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
+let share_inverter = (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmdl.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
 let share_sense = (onoise_total_r.xdut.xcore.xcmfb.xrs1.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs1.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rhead^2) / total
 let share_shunt = (onoise_total_r.xdut.xcore.xloads.xrdp1.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp1.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdp2.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp2.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdp3.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp3.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdp4.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp4.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdp5.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp5.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdp6.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp6.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdp7.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdp7.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn1.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn1.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn2.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn2.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn3.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn3.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn4.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn4.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn5.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn5.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn6.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn6.rhead^2 + onoise_total_r.xdut.xcore.xloads.xrdn7.rbody^2 + onoise_total_r.xdut.xcore.xloads.xrdn7.rhead^2 + onoise_total.m.xdut.xcore.xsw.xmsd.msky130_fd_pr__nfet_03v3_nvt^2) / total
-let share_step_switches = (onoise_total.m.xdut.xcore.xsw.xmsx.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsp.msky130_fd_pr__pfet_01v8^2) / total
+let share_step_switches = (onoise_total.m.xdut.xcore.xsw.xmsx.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsdl.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xsw.xmsn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsp.msky130_fd_pr__pfet_01v8^2) / total
 print share_m1 share_m5 share_m2 share_m3 share_m4 share_inverter share_sense share_shunt share_step_switches
 .endc
 .end

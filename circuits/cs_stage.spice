@@ -11,8 +11,8 @@ xrcs VB2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
 
 * m2 at 4.4 mA for gm2 near 50 mS, twice the cg stage and its noise share below a quarter
 * 2.5 um fingers, because at 10 um the gate resistance times gm was 0.45
-* the two west cells (72 fingers) return through the low-gain switch, which opens them in
+* the two west cells (78 fingers) return through the low-gain switch, which opens them in
 * low gain, so that outn's transconductance falls about as far as the shunt needs for balance
-xm2a OUTN G2 VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=48 ad=19.80 as=20.53 pd=135.8 ps=141.4
-xm2b OUTN G2 SB2 VSS sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=72 ad=29.70 as=30.43 pd=203.8 ps=209.4
+xm2a OUTN G2 VSS VSS sky130_fd_pr__nfet_01v8 w=105 l=0.15 nf=42 ad=17.33 as=18.06 pd=118.9 ps=124.5
+xm2b OUTN G2 SB2 VSS sky130_fd_pr__nfet_01v8 w=195 l=0.15 nf=78 ad=32.18 as=32.91 pd=220.7 ps=226.3
 .ends cs_stage

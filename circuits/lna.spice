@@ -1,7 +1,7 @@
 * core with its bias, loops closed
 
 .subckt lna VDD VSS RFIN OUTP OUTN IBIAS ENA ENB FC FCB CLAMP GLO GLOB
-xcore VDD VSS RFIN OUTP OUTN CMG CMG INVG INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB core
+xcore VDD VSS RFIN OUTP OUTN CMG CMG INVG INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB GLO core
 xbias VDD VSS IBIAS VCG VB5 VB2 VPB VTAIL IREF VREP ENA ENB FC FCB bias
 
 * estimated wires between the core and the bias, about 100 um of metal2 each

@@ -13,7 +13,8 @@ xm3c OUTP G3A VDD VDD sky130_fd_pr__pfet_01v8 w=75.4 l=0.15 nf=26 ad=12.44 as=13
 
 * cs side, 4.4 mA, boosted slice four fifths so that outn's gain meets outp's at 400 MHz
 * the plain slice and half the boosted one return through the low-gain switch, 60 % of the
-* current as in m2, so that opening both keeps outn's current balance
+* current against the 65 % opened in m2, so that opening both keeps outn's current balance
+* within 10 mV at tt
 xm4a OUTN CMG SB4 VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=36 ad=14.85 as=15.58 pd=101.9 ps=107.5
 xm4b1 OUTN G4B VDD VDD sky130_fd_pr__pfet_01v8 w=185 l=0.15 nf=74 ad=30.53 as=31.26 pd=209.4 ps=215.0
 xm4b2 OUTN G4B SB4 VDD sky130_fd_pr__pfet_01v8 w=185 l=0.15 nf=74 ad=30.53 as=31.26 pd=209.4 ps=215.0
@@ -35,7 +36,7 @@ xcg3a G3A VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=11.5
 * would slow its ripple against outp's
 * outp's own 0.12 pF cap was taken out, since the shunt, its switch and the low-gain cap's
 * switch put about 0.14 pF on outp in high gain
-xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=14
+xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=15
 
 * low-gain output shunt, seven sense units a side (56 ohm), the switch between them
 xrdp1 OUTP SHP VSS sky130_fd_pr__res_high_po w=5.73 l=5.77

@@ -537,12 +537,13 @@ Gain step (low-gain mode)
 -------------------------
 GAIN_LO high closes a differential shunt between the outputs, seven sense-resistor units a side
 (56 ohm) with a native 3.3 V nfet between them at the differential virtual ground, opens the
-sources of the common-source side's west cells (72 of M2's 120 fingers to VSS, the plain slice and
-half of the boosted slice of its load, 110 of 184 fingers, to VDD), and switches 0.8 pF onto OUTP
-at its ground end. Opening the same share of M2 and of its load keeps OUTN's current balance, so
-the common-mode loop does not move, and the source switches sit where the gate drive is the whole
-supply. This section records how the topology was chosen, the two candidates, and what each run
-gave.
+sources of the common-source side's west cells (78 of M2's 120 fingers to VSS, the plain slice and
+half of the boosted slice of its load, 110 of 184 fingers, to VDD), switches 0.8 pF onto OUTP
+at its ground end, and joins a second diode load to the feedforward inverter's output, which
+takes the inverter's gain from about 2.9 to 1.0 to 1.5 (the section on iip3_lo below). Opening
+nearly the same share of M2 and of its load keeps OUTN's current balance, so the common-mode loop
+does not move, and the source switches sit where the gate drive is the whole supply. This section
+records how the topology was chosen, the two candidates, and what each run gave.
 
 Switch drive
 ~~~~~~~~~~~~
@@ -744,13 +745,103 @@ and cannot. Three attempts, each drawn and run with ``signoff sim signoff/cusp.t
 The spread, about 2.8 dB on the extraction and 2.4 dB on the schematic, is wider than the 2 dB
 that the row allows, whatever the centre. A narrower spread needs M2's current to follow the
 resistor corner as M1's does (the bias), or low-gain loads that track the devices rather than
-res_high_po. balance_db_lo stands in signoff/pending.
+res_high_po.
+
+4. With the inverter's low-gain diode (the next section), 42 kept, 0.8 pF with a 40 um switch:
+   -0.88 (ss_hot, 400 MHz) to +1.77 dB (ss_cold_lowres, 400 MHz), phase -4.1 to +8.6 degrees,
+   step 10.97 to 12.39 dB; only ss_cold_lowres is over 1 dB. The spread, 2.65 dB, is the same as
+   in attempt 3. Kept, with the diode.
+
+balance_db_lo stands in signoff/pending.
 
 iip3_lo
 ~~~~~~~
-The low-gain IIP3 at tt is -3.22 dBm on the extraction, against -3.12 dBm in high gain: the shunt
-lowers the output swing, but the third-order products come from the input side (M2, the inverter
-and M4b, driven by the pin as in high gain), as the architecture warned. ``make iip3`` on the
-schematic gives -3.85 and -3.90 dBm, and the input 1 dB compression point rises from -8.5 to
--0.6 dBm (results/iip3_sweep.txt). No attempt at the row has been made yet; it stands in
-signoff/pending.
+On the committed core of attempt 3 the low-gain IIP3 at tt was -3.22 dBm on the extraction,
+against -3.11 dBm in high gain: the shunt lowers the output swing, but the third-order products
+come from the input side, which it does not relieve. To find which path makes them, the boost
+couplings were moved from their drives to VDD one at a time in working copies of the schematic
+(``signoff sim signoff/cusp.toml iip3 --corner tt --at gain_lo=0,1 --schematic``, tones of
+-30 dBm; the copies are not committed), low gain:
+
+===================================================  ==========  ==========================
+copy                                                 IIP3        product against the core
+===================================================  ==========  ==========================
+committed schematic                                  -4.02 dBm
+M3b's coupling from VDD, not from the inverter       +4.32 dBm   -17.4 dB
+M4b's coupling from VDD, not from the pin            -4.90 dBm   +0.2 dB
+both                                                 +1.59 dBm   -13.7 dB
+===================================================  ==========  ==========================
+
+The boosted common-gate slice M3b makes most of the low-gain product: its gate swings about three
+times the pin, since the inverter amplifies the pin by 2.9, so its third-order current is some
+nine times that of a device driven by the pin alone. M4b's product partly cancels M2's, so M4b
+stays. In high gain the same path sets the IIP3 row, which is met (-3 dBm against -15 dBm).
+
+The fix lowers the inverter's gain in low gain only, with a second diode load beside xmd: a
+nfet_01v8_lvt in xmd's finger width, joined to INVO by an lvt switch. The inverter is current fed,
+so the two diodes and the nfet share its 0.9 mA by width, and its gain falls to about the ratio of
+the input pair's transconductance to the diodes'. Working copies with the diode at INVO and its
+switch at its source, and M2's split re-balanced at tt on the schematic (kept fingers in
+brackets):
+
+=========================  ====================  ==========
+diode                      inverter gain, tt     IIP3, tt
+=========================  ====================  ==========
+26 um (40)                 1.65                  +0.53 dBm
+39 um (40)                 1.42                  +1.81 dBm
+52 um (40)                 1.27                  +2.60 dBm
+52 um (36)                 1.27                  +3.00 dBm
+78 um (36)                 1.09                  +4.02 dBm
+=========================  ====================  ==========
+
+What failed on the way, each run on the extraction (``signoff sim signoff/cusp.toml ac noise
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_cold_lowres --at gain_lo=0,1``, and iip3 at tt):
+
+- The 52 um diode drawn with its switch at its source (20 um, 40 of M2's fingers kept): iip3_lo
+  +2.44 dBm, but in high gain the inverter's gain at 900 MHz fell from 2.936 to 2.879 at tt and
+  from 2.984 to 2.854 at ss_hot, and the high-gain balance rose to 1.015 dB at ss_hot, over the
+  row. The off diode still hung its gate, drain and floating source on INVO. The switch moved to
+  the diode's drain, in series between INVO and the diode, so that INVO carries one switch's
+  junction: 2.901 at tt and 2.903 at ss_hot, high-gain balance 0.974 dB, iip3_lo +2.50 dBm.
+- With the diode in, the low-gain phase reached 10.03 degrees at ss_hot. M2's split, the side of
+  OUTP's square low-gain cap (18 to 22 um), the diode's width and the cap's switch were drawn and
+  run in working copies (ac at every corner in low gain, and in high gain where the switch
+  changed; amplitude error as OUTP over OUTN and phase, worst over 400 and 960 MHz):
+
+  =======================================  ===============  ================  =================
+  diode, M2 kept, cap side, cap switch     low-gain dB      low-gain degrees  high-gain dB
+  =======================================  ===============  ================  =================
+  52 um, 40, 20 um, 20 um                  -0.54 to +2.33   -7.7 to +10.0     -0.97 (ss_hot)
+  52 um, 38, 20 um, 20 um                  -0.09 to +3.07   -11.2 to +8.3
+  52 um, 42, 20 um, 20 um                  -1.15 to +1.63   -4.3 to +11.7
+  52 um, 40, 18 um, 20 um                  -0.05 to +2.69   -5.9 to +10.0
+  52 um, 40, 22 um, 20 um                  -1.24 to +1.93   -9.4 to +10.6
+  39 um, 40, 18 um, 20 um                  +0.07 to +2.82   -6.7 to +9.4
+  39 um, 42, 20 um, 20 um                  -1.04 to +1.76   -5.1 to +11.1
+  39 um, 44, 20 um, 20 um                  -1.63 to +1.07   -2.0 to +12.7
+  26 um, 44, 20 um, 20 um                  -1.46 to +1.25   -3.2 to +11.8
+  26 um, 46, 20 um, 20 um                  -2.01 to +0.61   -0.2 to +13.3
+  52 um, 40, 20 um, 40 um                  -0.50 to +2.38   -8.1 to +5.9      -1.11 (ss_hot)
+  52 um, 42, 20 um, 40 um                  -1.04 to +1.68   -4.8 to +8.0      -1.12 (ss_hot)
+  52 um, 44, 20 um, 40 um                  -1.63 to +0.99   -1.6 to +10.9     -1.13 (ss_hot)
+  52 um, 42, 20 um, 30 um                  -1.08 to +1.66   -4.6 to +9.0      -1.05 (ss_hot)
+  =======================================  ===============  ================  =================
+
+  M2's split, the cap and the diode traded the phase at ss_hot against the amplitude at
+  ss_cold_lowres. The cap's switch moved the phase at ss_hot nearly alone: at 20 um its
+  resistance at ss_hot is near 55 ohm (the drive table above) beside the cap's 207 ohm at
+  960 MHz; at 40 um the ss_hot phase fell 4 degrees.
+- The wider switch's junction, in series with the 0.8 pF, added to OUTP in high gain, and the
+  high-gain balance at ss_hot rose to 1.11 dB. OUTN's time-constant cap grew from 14 to 15 um
+  (0.90 pF) to match, after its lower neighbour, the cs load's gate-feed line, moved 0.9 um down:
+  -0.93 dB with the 40 um switch and -0.86 dB with a 30 um one (low-gain phase +8.6 and +9.6
+  degrees at most). The first try, 15.5 um without moving the line, broke the kit's MIM spacing
+  rules.
+
+The drawn design: diode 52 um (20 fingers of 2.6 um), series switch 40 um, 42 of M2's fingers
+kept, OUTP's cap switch 40 um, OUTN's cap 15 um. The switch's gate comes in at a core pin of its
+own, GLOI on the top edge above the inverter, because GLO enters on the bottom edge under the RF
+rows; lna.spice joins both core pins to GLO, the buffered GAIN_LO. In low gain the inverter's self-bias
+loop gain stays under one at every frequency at the fast corners (-0.55 dB at ff_cold), where it
+has no crossing; the loops bench prints its peak and measures a margin only where the loop
+reaches one. Its figures are in the table of the drawn design above.

@@ -41,8 +41,8 @@ proc rf_rows {xmid} {
     # cs stage, drains facing the load below; the two west cells return through the low-gain
     # switch on metal4, under the vss strap of the two east cells
     set items {}
-    foreach k {1 2} { lappend items [list nfet_01v8 m2_$k 90 0.15 36 G2] }
-    foreach k {3 4} { lappend items [list nfet_01v8 m2_$k 60 0.15 24 G2] }
+    foreach k {1 2} { lappend items [list nfet_01v8 m2_$k 97.5 0.15 39 G2] }
+    foreach k {3 4} { lappend items [list nfet_01v8 m2_$k 52.5 0.15 21 G2] }
     set m2 [row $xmid $y2 1 $items]
     set ry2 [dict get [lindex $m2 0] ry]
     foreach side {1 -1} { tabs_to_line $m2 G2 [expr {$y2 + $side * ($ry2 + 1.0)}] $side }
@@ -214,8 +214,11 @@ proc rf_wires {} {
     stack23 $rx $top
     vwire metal3 $rx $top [expr {$y4 - 4.08}] 0.5
     stack23 $rx $bottom
-    hwire metal3 $rx [expr {$cmg_x + 0.25}] $bottom 0.5
-    stack23 $cmg_x $bottom
+    # its line to cmg runs 0.9 um below the head, clear of outn's balance cap above it
+    set yfeed [expr {$bottom - 0.9}]
+    vwire metal3 $rx $yfeed $bottom 0.5
+    hwire metal3 [expr {$rx - 0.25}] [expr {$cmg_x + 0.25}] $yfeed 0.5
+    stack23 $cmg_x $yfeed
     set ring [expr {33.0 + 11.8 / 2.0 + 2.655}]
     vwire metal1 68.6 [expr {$ring - 0.115}] [expr {$y4 - 2.08}] 0.23
 
@@ -304,7 +307,7 @@ proc rf_wires {} {
     # outn's time-constant cap below the cs load, top plate up to the outn bus, bottom plate
     # down to the vdd bus
     # top edge kept at least 1.34 um below the cs load's lower gate line (capm.11), so it grows downward
-    set cbaln [mim cbaln 150.0 35.3 30 14 1 0]
+    set cbaln [mim cbaln 150.0 34.8 30 15 1 0]
     vwire metal4 150.0 [expr {[lindex $cbaln 3] - 1.0}] $yon 0.5
     vwire metal4 165.67 5.5 30.0 0.5
 
@@ -335,6 +338,7 @@ proc inverter {} {
     }
     bars_to_ring $nrow even -1
     set invo_low [bars_to_m4 $nrow odd]
+    low_gain_diode [expr {$yn - $ryn - 2.0}]
     set xmn [lindex $nrow 0]
     set xmd [lindex $nrow 1]
     set nleft [expr {[dict get $xmn cx] - [dict get $xmn rx]}]
@@ -421,6 +425,60 @@ proc inverter {} {
     m4_to_m5 $xb $yv
     dict set net cfeed_vss [list $xb [lindex [dict get $net vss_inv] 0 1]]
     dict set net invo [list metal4 90.0 [expr {$yo - 0.5}] 92.0 [expr {$yo + 0.5}]]
+}
+
+# the inverter's low-gain diode and its series switch in one lvt row below the pair, the diode
+# in xmd's finger width so that their ratio holds, the switch under xmd so that invo's line
+# grows by a few microns only; yline is the lower invo gate line
+proc low_gain_diode {yline} {
+    global pins
+    set cy [expr {$yline - 1.0 - (2.6 / 2.0 + 0.785)}]
+    set drow [row 112.5 $cy 0 [list {nfet_01v8_lvt xmdl 52 0.15 20 INVL} {nfet_01v8_lvt xmsdl 40 0.15 16 GLOI}]]
+    lassign $drow xmdl xmsdl
+    set ry [dict get $xmdl ry]
+    set yup [expr {([lindex [dict get $xmdl odd] 1] + [lindex [dict get $xmdl odd] 3]) / 2.0}]
+    set ylow [expr {([lindex [dict get $xmsdl even] 1] + [lindex [dict get $xmsdl even] 3]) / 2.0}]
+
+    # diode: gate tab joined to its drain bar, sources to the ring and up to the vss finger
+    set xt [lindex [dict get $xmdl tabx] 0]
+    rect metal2 [expr {$xt - 0.13}] [lindex [dict get $xmdl odd] 3] [expr {$xt + 0.13}] [lindex [dict get $xmdl taby] 0]
+    bars_to_ring [list $xmdl] even -1
+    set vss [bars_to_m5 [list $xmdl] even]
+    set x1 [expr {[lindex $vss 0 0] - 0.8}]
+    set x2 [expr {[lindex $vss end 0] + 0.8}]
+    rect metal5 $x1 [expr {[lindex $vss 0 1] - 0.8}] $x2 [expr {$yline + 2.0}]
+
+    # diode drains to the switch's end strips, two cuts a level for the diode's 0.4 mA
+    set xa [expr {[dict get $xmdl cx] + 1.5}]
+    set xb [expr {[dict get $xmdl cx] - 2.76}]
+    set xc [expr {[dict get $xmsdl cx] - [dict get $xmsdl rx] - 0.2}]
+    set xd [expr {[dict get $xmsdl cx] - 1.6}]
+    set xe [expr {[dict get $xmsdl cx] + 2.9}]
+    foreach x [list $xa $xb] { stack23 $x $yup }
+    foreach x [list $xd $xe] { stack23 $x $ylow }
+    hwire metal3 [expr {$xb - 0.25}] [expr {$xc + 0.25}] $yup 0.5
+    vwire metal3 $xc $ylow $yup 0.5
+    hwire metal3 [expr {$xc - 0.25}] [expr {$xe + 0.25}] $ylow 0.5
+
+    # switch's inner strips up to the invo line, which runs west from xmd's tab
+    set yin [expr {([lindex [dict get $xmsdl odd] 1] + [lindex [dict get $xmsdl odd] 3]) / 2.0}]
+    set xf [expr {[dict get $xmsdl cx] - 2.6}]
+    set xg [expr {[dict get $xmsdl cx] + 2.4}]
+    foreach x [list $xf $xg] {
+        stack23 $x $yin
+        vwire metal3 $x $yin $yline 0.5
+    }
+    hwire metal3 [expr {$xf - 0.25}] 121.5 $yline 0.5
+
+    # gate east, over rg3's head line on metal4, and up the east side to its pin on the top edge
+    set yg [expr {$cy - $ry - 1.0}]
+    tabs_to_line $drow GLOI $yg -1
+    hwire metal3 [expr {[lindex [dict get $xmsdl tabx] 0] - 0.25}] 128.25 $yg 0.5
+    stack34 128.0 $yg
+    vwire metal4 128.0 $yg [expr {$yline - 1.0}] 0.5
+    stack34 128.0 [expr {$yline - 1.0}]
+    vwire metal3 128.0 [expr {$yline - 1.0}] 192.0 0.5
+    dict set pins GLOI [list metal3 127.75 191.0 128.25 192.0]
 }
 
 # local helpers, in um from the region's lower-left corner
@@ -781,7 +839,7 @@ proc gain_step {} {
     # outp's low-gain cap, its bottom plate switched to vss
     set cx [mim cx 280.0 19.0 20 20 1 0]
     rect metal4 240.0 13.4 [expr {[lindex $cx 0] + 1.0}] 16.4
-    set sx [row 296.0 14.0 0 [list {nfet_01v8 msx 20 0.15 8 GLO}]]
+    set sx [row 297.0 14.0 0 [list {nfet_01v8 msx 40 0.15 16 GLO}]]
     tabs_to_line $sx GLO 10.97 -1
     vwire metal3 300.0 4.5 11.22 0.5
     hwire metal3 [expr {[dict get [lindex $sx 0] cx] - [dict get [lindex $sx 0] rx]}] 300.25 10.97 0.5
@@ -896,7 +954,7 @@ foreach name {SINK} { probe_label $name {*}[dict get $pins $name]; dict unset pi
 probe_label INVO {*}[dict get $net invo]
 probe_label MID {*}[lrange [dict get $cm MID] 0 end]
 probe_label TAIL {*}[lrange [dict get $cm TAIL] 0 end]
-foreach name {VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB} {
+foreach name {VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB GLOI} {
     pin $name {*}[dict get $pins $name]
 }
 

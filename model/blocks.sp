@@ -68,9 +68,9 @@ let noise_m5 = noise1.excess * (onoise_total.m.xdut.xcore.xcg.xm5.msky130_fd_pr_
 let noise_m2 = noise1.excess * (onoise_total.m.xdut.xcore.xcs.xm2a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xcs.xm2b.msky130_fd_pr__nfet_01v8^2) / total
 let noise_m3 = noise1.excess * (onoise_total.m.xdut.xcore.xloads.xm3a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3b.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm3c.msky130_fd_pr__pfet_01v8^2) / total
 let noise_m4 = noise1.excess * (onoise_total.m.xdut.xcore.xloads.xm4a.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdut.xcore.xloads.xm4b2.msky130_fd_pr__pfet_01v8^2) / total
-let noise_inverter = noise1.excess * (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
+let noise_inverter = noise1.excess * (onoise_total.m.xdut.xcore.xinv.xmn.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmp.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmdl.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xinv.xmcs.msky130_fd_pr__pfet_01v8^2) / total
 let noise_sense = noise1.excess * (onoise_total_r.xdut.xcore.xcmfb.xrs1.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs1.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2a.rhead^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rbody^2 + onoise_total_r.xdut.xcore.xcmfb.xrs2b.rhead^2) / total
-let step = onoise_total.m.xdut.xcore.xsw.xmsd.msky130_fd_pr__nfet_03v3_nvt^2 + onoise_total.m.xdut.xcore.xsw.xmsx.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsp.msky130_fd_pr__pfet_01v8^2
+let step = onoise_total.m.xdut.xcore.xsw.xmsd.msky130_fd_pr__nfet_03v3_nvt^2 + onoise_total.m.xdut.xcore.xsw.xmsx.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsdl.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xcore.xsw.xmsn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xcore.xsw.xmsp.msky130_fd_pr__pfet_01v8^2
 foreach unit xrdp1 xrdp2 xrdp3 xrdp4 xrdp5 xrdp6 xrdp7 xrdn1 xrdn2 xrdn3 xrdn4 xrdn5 xrdn6 xrdn7
   let step = step + onoise_total_r.xdut.xcore.xloads.{$unit}.rbody^2 + onoise_total_r.xdut.xcore.xloads.{$unit}.rhead^2
 end

@@ -66,6 +66,12 @@ class LoopGain(unittest.TestCase):
         values = run_bench("loops", "loops_standin.spice", cm_gain=0.5)
         self.assertNotIn("cm_pm_deg", values)
 
+    def test_inverter_loop_below_unity_prints_its_peak_alone(self):
+        values = run_bench("loops", "loops_standin.spice", inv_gain=0.5)
+        self.assertAlmostEqual(values["inv_peak_db"], 20 * math.log10(0.5), delta=0.1)
+        self.assertNotIn("inv_pm_deg", values)
+        self.assertAlmostEqual(values["cm_pm_deg"], two_pole_margin(300, 20e3, 20e6), delta=1.0)
+
 
 class ToneGain(unittest.TestCase):
     def test_known_gains(self):

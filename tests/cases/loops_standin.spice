@@ -7,7 +7,7 @@ rtail TAIL VSS 1k
 rmid MID VSS 1k
 .ends standin_cmfb
 
-.subckt core VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB
+.subckt core VDD VSS RFIN OUTP OUTN CMO CMG INVF INVG VCG VB5 VB2 VPB VTAIL IREF VREP ENA FC FCB CLAMP GLO GLOB GLOI
 xcmfb VSS standin_cmfb
 rfin RFIN 0 50
 routp OUTP 0 1k
