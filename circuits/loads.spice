@@ -31,11 +31,12 @@ xrg4 CMG G4B VDD sky130_fd_pr__res_high_po w=1.41 l=11.8
 xrg3a CMG G3A VSS sky130_fd_pr__res_high_po w=0.35 l=6
 xcg3a G3A VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=11.5
 
-* outn's time-constant cap 0.84 pF, so that both outputs roll off alike
+* outn's time-constant cap 0.90 pF, so that both outputs roll off alike (15 um long, one more
+* than before the low-gain cap's switch went to 40 um, whose junction adds to outp in high gain)
 * it returns to vdd, because outn carries about 1.7 times the supply ripple and a cap to vss
 * would slow its ripple against outp's
 * outp's own 0.12 pF cap was taken out, since the shunt, its switch and the low-gain cap's
-* switch put about 0.14 pF on outp in high gain
+* switch put about 0.14 pF on outp in high gain (extracted, with that switch at 20 um)
 xcbaln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=15
 
 * low-gain output shunt, seven sense units a side (56 ohm), the switch between them

@@ -1299,3 +1299,51 @@ outputs' roll-off apart; it is listed in signoff/pending. In low gain the balanc
 of the four crossings, as at the sign-off corners, and the phase reaches 11.6 degrees at
 ff_hot_highres. The noise, psrr, loops and wake benches were not run at the crossings for this
 change.
+
+With the inverter's low-gain diode, M2's 42 kept fingers, the 40 um switch of OUTP's low-gain cap
+and OUTN's cap 15 um long, the same ac run was repeated on the extracted core (2026-12-24, the
+scratch configuration recreated with the same four corners; ``signoff sim
+build/crossings/cross.toml ac --corner ss_hot_lowres,ff_hot_lowvdd,ff_cold_highres,ff_hot_highres
+--at gain_lo=0,1 --samples 0 -j 2``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - least gain, high / low (dB)
+     - step (dB)
+     - S11 with 0.2 pF, high / low (dB)
+     - balance, high gain
+     - balance, low gain
+   * - ss_hot_lowres
+     - 16.35 / 4.46
+     - 12.12
+     - -8.62 / -10.55
+     - 1.15 dB, 6.4 deg
+     - 0.17 dB, 5.0 deg
+   * - ff_hot_lowvdd
+     - 16.33 / 4.64
+     - 11.87
+     - -8.94 / -10.82
+     - 0.91 dB, 8.8 deg
+     - 0.66 dB, 8.3 deg
+   * - ff_cold_highres
+     - 18.92 / 8.17
+     - 10.91
+     - -9.30 / -11.01
+     - 0.61 dB, 9.2 deg
+     - 1.76 dB, 8.6 deg
+   * - ff_hot_highres
+     - 17.84 / 7.16
+     - 10.86
+     - -9.24 / -10.97
+     - 0.77 dB, 8.6 deg
+     - 2.25 dB, 11.9 deg
+
+The high-gain amplitude balance at ss_hot_lowres rose from 1.10 to 1.15 dB: the wider switch of
+OUTP's low-gain cap adds junction to OUTP in high gain, and OUTN's longer cap was matched at the
+sign-off corner ss_hot. It stays in signoff/pending. In low gain the balance now misses at the two
+crossings with high passives (1.76 and 2.25 dB), where the shunt's and the loads' res_high_po
+move against the transistors, and the phase reaches 11.9 degrees at ff_hot_highres; the least
+low-gain gain is 4.46 dB at ss_hot_lowres. Only the ac bench was run at the crossings for this
+change.

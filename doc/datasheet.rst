@@ -2,17 +2,17 @@ CUSP datasheet
 ==============
 
 CUSP is an inductorless balun LNA hard macro for 400 to 960 MHz on SKY130 at 1.8 V (1.62 to
-1.98 V, -40 to 85 C). It takes a 50 ohm single-ended input, AC coupled off chip, and gives 17.0 dB
+1.98 V, -40 to 85 C). It takes a 50 ohm single-ended input, AC coupled off chip, and gives 16.9 dB
 or more of differential voltage gain into a passive mixer. A common-gate stage sets the match and a
 common-source stage of about twice its transconductance senses the same input, so the noise and
 distortion of the common-gate device cancel at the differential output. Both pfet loads are split
-into a plain and a boosted slice. A current-fed inverter of gain -2.5 (ff_hot) to -3.0 (ss_cold)
+into a plain and a boosted slice. A current-fed inverter of gain -2.5 (ff_hot) to -2.9 (ss_cold)
 drives the common-gate boosted slice and the input drives the common-source boosted slice at unity
 (double feedforward gain boosting). Most of the common-gate load is a supply slice whose gate is
 held to VSS in band, so supply ripple reaches both outputs alike and stays common mode. A
 five-transistor OTA holds the output common mode at 0.8 V. A sequencer on sky130_fd_sc_hd, clocked
 at 32 MHz, wakes the macro and raises READY. For strong-signal sites GAIN_LO selects a low-gain
-mode, 10.5 to 11.9 dB below the high-gain mode at 900 MHz, with the match kept.
+mode, 11.0 to 12.4 dB below the high-gain mode at 900 MHz, with the match kept.
 
 Figures are marked by their source:
 
@@ -25,12 +25,14 @@ Figures are marked by their source:
 
 Sign-off stays on the capacitance-only extraction. The same core on Magic's resistive extraction,
 which adds the wire, via and contact resistance, is recorded in results/rc_figures.txt by
-``make rc-figures`` (2026-12-24, ac, noise, psrr and rails benches at tt, ss_cold and ff_hot).
-There the least gain is 17.29 / 17.70 / 16.40 dB at tt / ss_cold / ff_hot, 0.63 to 0.72 dB under
-the capacitance-only figures, the noise figure 4.35 / 3.68 / 5.05 dB, 0.26 to 0.27 dB over them
-and over the 5 dB limit at ff_hot, the gain step 9.97 / 9.73 / 10.16 dB, about 1.1 dB under them,
-S11 -10.08 dB or less, and the supply inside the core drops at most 9.8 mV (ff_hot). These gaps
-stand open in signoff/pending; their causes, where traced, are in the design notes.
+``make rc-figures`` (2026-12-25, ac, noise, psrr and rails benches at tt, ss_cold and ff_hot).
+There the least gain is 17.06 / 17.43 / 16.31 dB at tt / ss_cold / ff_hot, 0.60 to 0.80 dB under
+the capacitance-only figures, the noise figure 4.37 / 3.70 / 5.07 dB, 0.27 to 0.29 dB over them
+and over the 5 dB limit at ff_hot, the gain step 10.49 / 10.16 / 10.75 dB, 1.07 to 1.24 dB under
+them, S11 -10.13 dB or less, and the supply inside the core drops at most 9.8 mV (ff_hot). An ac
+run of the same resistive configuration at ss_hot, ff_cold and ss_cold_lowres gave a step of
+10.00, 10.76 and 10.98 dB. The gain and noise gaps stand open in signoff/pending; their causes,
+where traced, are in the design notes.
 
 The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (ss, 1.62 V, -40 C)
 and ss_hot (ss, 1.62 V, 85 C) with high resistors and capacitors, ff_cold (ff, 1.98 V, -40 C) and
@@ -112,29 +114,29 @@ buffer, so power-down needs no clock. After EN rises, a two-flop synchroniser st
      - 1
      - 0
      - 2 cycles
-     - 6.71 mA
-     - 4.20 mA
+     - 6.70 mA
+     - 4.01 mA
    * - charge
      - 1
      - 1
      - 0
      - 8 + FC_CYC cycles
-     - 7.96 mA
-     - 5.30 mA
+     - 7.95 mA
+     - 5.14 mA
    * - settle
      - 0
      - 1
      - 0
      - 16 cycles
-     - 6.71 mA
-     - 4.20 mA
+     - 6.70 mA
+     - 4.01 mA
    * - ready
      - 0
      - 0
      - 1
      - until EN falls
-     - 6.70 mA
-     - 4.20 mA
+     - 6.69 mA
+     - 4.01 mA
 
 During charge the bias filters are charged by 5x replicas and the common-mode control is preset to
 a 400 uA replica. The clamp joins OUTP and OUTN until the ready state. The state currents are the
@@ -166,40 +168,40 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - READY margin, FC_CYC 0 (us)
      - READY margin, FC_CYC 15 (us)
    * - tt
-     - 0.621
-     - 0.848
-     - 0.201
-     - 0.443
+     - 0.620
+     - 0.849
+     - 0.202
+     - 0.442
    * - ss_cold
      - 0.782
-     - 1.000
-     - 0.040
-     - 0.291
+     - 0.998
+     - 0.041
+     - 0.294
    * - ss_hot
-     - 0.777
-     - 0.915
-     - 0.046
-     - 0.376
+     - 0.776
+     - 0.911
+     - 0.047
+     - 0.381
    * - ff_cold
      - 0.476
-     - 0.899
+     - 0.900
      - 0.346
-     - 0.392
+     - 0.391
    * - ff_hot
      - 0.462
-     - 0.915
+     - 0.916
      - 0.360
-     - 0.376
+     - 0.375
    * - ss_cold_lowres
-     - 0.647
-     - 0.848
+     - 0.648
+     - 0.849
      - 0.175
      - 0.443
 
 The margin grows by about 17 to 22 ns for each extra cycle at the slow corners. FC_CYC 0 gives the
-fastest wake-up, with 40 ns of margin at ss_cold. FC_CYC 4 is the recommended setting: READY comes
-about 0.94 us after EN with roughly 100 to 130 ns of margin at the slow corners. Waking in low gain at
-FC_CYC 0 leaves 52 to 59 ns at ss_hot and ss_cold. Values between 0 and 15
+fastest wake-up, with 41 ns of margin at ss_cold. FC_CYC 4 is the recommended setting: READY comes
+about 0.94 us after EN with roughly 110 to 135 ns of margin at the slow corners. Waking in low gain at
+FC_CYC 0 leaves 77 to 80 ns at ss_hot and ss_cold. Values between 0 and 15
 follow the model's straight line between the two simulated ends and were not simulated on
 transistors. The model (model/cusp_model.sv) holds its output invalid for this delay after EN
 rises, and the sequencer's testbench checks that READY never rises before it.
@@ -222,45 +224,45 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - source
    * - differential gain, least over 400 to 960 MHz (dB)
      - >= 14
-     - 17.03 (ff_hot)
-     - 17.93
-     - 18.43 (ss_cold)
+     - 16.92 (ff_hot)
+     - 17.78
+     - 18.23 (ss_cold)
      - extracted
    * - noise figure at 900 MHz (dB)
      - <= 5
-     - 3.42 (ss_cold)
-     - 4.07
-     - 4.78 (ff_hot)
+     - 3.43 (ss_cold)
+     - 4.08
+     - 4.79 (ff_hot)
      - extracted
    * - S11, largest over 400 to 960 MHz (dB)
      - <= -8
-     - -9.94 (ff_cold)
-     - -9.68
-     - -9.46 (ss_cold_lowres)
+     - -9.95 (ff_cold)
+     - -9.71
+     - -9.50 (ss_cold_lowres)
      - extracted
    * - 900 MHz gain over supply gain at 1 and 10 MHz (dB)
      - >= 18
-     - 33.16 (ff_hot)
-     - 35.29
-     - 40.79 (ss_hot)
+     - 32.72 (ff_hot)
+     - 34.80
+     - 42.90 (ss_hot)
      - extracted, least sample
    * - common-mode loop phase margin (deg)
      - >= 50
-     - 66.4 (ss_cold)
+     - 66.3 (ss_cold)
      - 72.2
      - 77.2 (ff_hot)
      - extracted
    * - supply power, enabled and settled (mW)
      - <= 18 at tt
-     - 8.08 (ss_cold_lowres)
-     - 12.07
-     - 14.85 (ff_hot)
+     - 8.07 (ss_cold_lowres)
+     - 12.05
+     - 14.82 (ff_hot)
      - extracted
    * - common mode within 2 % after EN (us)
      - <= 2
      - 0.462 (ff_hot)
-     - 0.621 / 0.848
-     - 1.000 (ss_cold, FC_CYC 15)
+     - 0.620 / 0.849
+     - 0.998 (ss_cold, FC_CYC 15)
      - extracted
    * - power-down current, clock stopped (uA)
      - <= 2 at ff_hot
@@ -271,38 +273,38 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
    * - noise figure at 900 MHz, stretch (dB)
      - <= 3.5 at tt
      - 
-     - 4.07, missed
+     - 4.08, missed
      - 
      - extracted
    * - IIP3, two tones at 900 and 920 MHz, stretch (dBm)
      - >= -15 at tt
      - 
-     - -3.11
+     - -2.96
      - 
      - extracted
    * - whole circuit woken by the sequencer, gain at 900 MHz (dB)
      - >= 14
-     - 17.15 (ff_hot)
-     - 18.06
-     - 18.57 (ss_cold)
+     - 17.03 (ff_hot)
+     - 17.92
+     - 18.38 (ss_cold)
      - extracted
    * - inverter loop phase margin (deg)
      - >= 50
-     - 100.8 (ss_cold_lowres)
+     - 100.7 (ss_cold_lowres)
      - 105.8
-     - 110.1 (ff_cold)
+     - 110.0 (ff_cold)
      - extracted
    * - inverter settled after EN (us)
      - <= 2
      - 0.305 (ff_hot)
-     - 0.449 / 0.488
-     - 0.836 (ss_cold, FC_CYC 15)
+     - 0.448 / 0.487
+     - 0.834 (ss_cold, FC_CYC 15)
      - extracted
    * - model gain against the schematic, 400 to 960 MHz (dB)
      - <= 0.5
-     - 0.137 (ss_hot)
-     - 0.158
-     - 0.224 (ff_cold)
+     - 0.149 (ss_hot)
+     - 0.168
+     - 0.229 (ff_cold)
      - model and schematic
    * - sequencer testbench, failed checks
      - 0
@@ -324,54 +326,54 @@ the five corners, and the supply_band row 20 at each corner and the crossing.
      - extracted
    * - READY after settling, project's own (us)
      - >= 0
-     - 0.040 (ss_cold, FC_CYC 0)
-     - 0.202 / 0.443
+     - 0.041 (ss_cold, FC_CYC 0)
+     - 0.202 / 0.442
      - 0.443 (ss_cold_lowres, FC_CYC 15)
      - extracted
    * - least real input admittance, 1 MHz to 20 GHz, project's own (mS)
      - > 0
-     - 14.91 (ss_hot)
-     - 16.97
+     - 14.90 (ss_hot)
+     - 16.96
      - 20.09 (ff_cold)
      - extracted
    * - supply-to-differential gain, largest over 400 to 960 MHz, project's own (dB)
      - <= -10
-     - -24.57 (ff_hot)
-     - -21.00
-     - -13.99 (ss_cold_lowres)
+     - -23.57 (tt)
+     - -20.72
+     - -13.41 (ss_cold_lowres)
      - extracted, worst sample
    * - output amplitude balance, worst over 400 to 960 MHz, project's own (dB)
      - <= 1
-     - 0.36 (ss_cold_lowres)
-     - 0.60
-     - 0.94 (ss_hot)
+     - 0.38 (ss_cold_lowres)
+     - 0.58
+     - 0.93 (ss_hot)
      - extracted
    * - output phase from antiphase, worst over 400 to 960 MHz, project's own (deg)
      - <= 10
      - 7.1 (ss_cold_lowres)
-     - 8.2
-     - 8.7 (ff_cold)
+     - 8.1
+     - 8.6 (ff_cold)
      - extracted
    * - S11 with 0.2 pF at RFIN, largest over 400 to 960 MHz, project's own (dB)
      - <= -8
-     - -9.33 (ff_cold)
-     - -9.05
-     - -8.86 (ss_cold_lowres)
+     - -9.34 (ff_cold)
+     - -9.08
+     - -8.90 (ss_cold_lowres)
      - extracted
 
 Where two tt figures are given they are for FC_CYC 0 and 15. The psrr samples spread by a standard
-deviation of 0.41 to 1.22 dB about their corner's mean (36.5 dB at tt, 33.8 dB at ff_hot), the
-supply_band samples by 0.89 to 1.37 dB (-23.0 dB at tt, -16.2 dB at ss_cold_lowres). The noise
+deviation of 0.46 to 1.55 dB about their corner's mean (36.5 dB at tt, 33.7 dB at ff_hot), the
+supply_band samples by 0.71 to 1.07 dB (-22.5 dB at tt, -16.0 dB at ss_cold_lowres). The noise
 figure is referred to a 290 K source with a noiseless source resistor, so it holds at -40 and
-85 C. The IIP3 row is -3.11 dBm at tt on the extraction; ``make iip3`` (results/iip3_sweep.txt,
-schematic, tt) gives -3.85 dBm over -35 to -20 dBm per tone, with a third-order slope of 2.96.
+85 C. The IIP3 row is -2.96 dBm at tt on the extraction; ``make iip3`` (results/iip3_sweep.txt,
+schematic, tt) gives -3.85 dBm over -35 to -20 dBm per tone, with a third-order slope of 2.97.
 
-The schematic core gives 18.53 to 20.83 dB of gain, 3.29 to 4.63 dB of noise figure (3.93 dB at
-tt) and -11.41 to -10.71 dB of S11, so the drawn core costs 1.5 to 2.4 dB of gain, 0.13 to
-0.15 dB of noise figure and about 1.3 to 1.5 dB of S11 (results/schematic_figures.txt). The output
+The schematic core gives 18.42 to 20.68 dB of gain, 3.29 to 4.63 dB of noise figure (3.94 dB at
+tt) and -11.41 to -10.72 dB of S11, so the drawn core costs 1.4 to 2.6 dB of gain, 0.11 to
+0.20 dB of noise figure and about 1.1 to 1.5 dB of S11 (results/schematic_figures.txt). The output
 time constants and the in-band supply match were set on the extraction, whose wiring and switch
 junctions the schematic only estimates, so on the schematic the high-gain amplitude balance
-misses at ss_cold (1.02 dB) and the rows hold for the drawn core only.
+misses at ss_cold (1.09 dB) and the rows hold for the drawn core only.
 
 .. list-table:: model and transistors at each corner (model bench, schematic core)
    :header-rows: 1
@@ -386,59 +388,59 @@ misses at ss_cold (1.02 dB) and the rows hold for the drawn core only.
      - supply rejection, model (dB)
      - supply current, model (mA)
    * - tt
-     - 20.07
-     - 20.03
-     - 7.67
-     - 7.58
-     - 3.93
-     - 6.13
+     - 19.97
+     - 19.92
+     - 6.88
+     - 6.82
+     - 3.94
+     - 6.45
      - 38.7
-     - 6.70
+     - 6.69
    * - ss_cold
-     - 21.13
-     - 21.05
-     - 8.88
-     - 8.75
-     - 3.29
-     - 5.15
-     - 39.3
-     - 5.70
-   * - ss_hot
-     - 20.18
-     - 20.13
+     - 21.00
+     - 20.90
      - 8.10
-     - 7.96
-     - 4.40
-     - 6.63
-     - 41.4
-     - 6.54
+     - 8.01
+     - 3.29
+     - 5.36
+     - 39.3
+     - 5.68
+   * - ss_hot
+     - 20.03
+     - 19.96
+     - 7.30
+     - 7.21
+     - 4.42
+     - 6.91
+     - 41.6
+     - 6.52
    * - ff_cold
-     - 19.50
-     - 19.42
-     - 6.92
-     - 6.85
+     - 19.44
+     - 19.36
+     - 6.19
+     - 6.15
      - 3.50
-     - 5.62
-     - 36.3
-     - 6.51
+     - 5.94
+     - 36.4
+     - 6.50
    * - ff_hot
-     - 18.70
-     - 18.65
-     - 6.10
-     - 6.03
+     - 18.62
+     - 18.56
+     - 5.39
+     - 5.35
      - 4.63
-     - 7.18
+     - 7.54
      - 36.0
-     - 7.23
+     - 7.21
    * - ss_cold_lowres
-     - 19.64
-     - 19.67
-     - 6.55
-     - 6.46
-     - 3.48
-     - 5.65
-     - 44.4
-     - 5.25
+     - 19.54
+     - 19.56
+     - 5.81
+     - 5.75
+     - 3.49
+     - 5.92
+     - 44.6
+     - 5.24
 
 The model's gain is G(f) = (gm1 + gmb1 + gds1 + \|a\| k3 gm3b) Z1(f) + (k2 gm2 + k4 gm4b) Z2(f),
 with each coupled gate's drive and high-pass corner and each output's load taken from the block
@@ -448,11 +450,14 @@ Low-gain mode
 -------------
 
 GAIN_LO high closes a differential shunt between OUTP and OUTN (seven res_high_po sense units a
-side and a native nfet at the differential virtual ground), opens the sources of the west 72 of
-M2's 120 fingers and of the west 110 of its load's 184 fingers, and switches 0.8 pF onto OUTP.
+side and a native nfet at the differential virtual ground), opens the sources of the west 78 of
+M2's 120 fingers and of the west 110 of its load's 184 fingers, switches 0.8 pF onto OUTP, and
+joins a second lvt diode to the feedforward inverter's output, which takes the inverter's gain at
+900 MHz from 2.5 to 2.9 down to 1.0 to 1.5 (extracted, ac bench), so that the boosted common-gate
+slice, whose gate the inverter drives, swings less and makes less third-order product.
 M2 and its load lose the same share of their current, so the output common mode and the
-common-mode loop stay where they are, and the macro draws about 40 % less (5.32 against 8.77 mW
-at ss_cold, 6.23 against 10.19 mW at ss_hot, wake bench). GAIN_LO reaches the switches through a
+common-mode loop stay where they are, and the macro draws about 42 % less (5.07 against 8.76 mW
+at ss_cold, 5.94 against 10.16 mW at ss_hot, wake bench). GAIN_LO reaches the switches through a
 kit buffer and inverter, needs no clock and draws nothing in power-down. The mode may change at
 any time while READY is high; a wake-up in low gain keeps READY after settling.
 
@@ -464,29 +469,29 @@ any time while READY is high; a wake-up in low gain keeps READY after settling.
      - low gain (dB)
      - step (dB)
    * - tt
-     - 18.21
-     - 7.15
-     - 11.07
+     - 18.07
+     - 6.42
+     - 11.65
    * - ss_cold
-     - 18.77
-     - 8.01
-     - 10.76
+     - 18.58
+     - 7.36
+     - 11.23
    * - ss_hot
-     - 17.71
-     - 7.21
-     - 10.50
+     - 17.51
+     - 6.54
+     - 10.97
    * - ff_cold
-     - 18.19
-     - 6.71
-     - 11.49
+     - 18.11
+     - 6.02
+     - 12.09
    * - ff_hot
-     - 17.26
-     - 5.83
-     - 11.43
+     - 17.16
+     - 5.17
+     - 11.99
    * - ss_cold_lowres
-     - 17.73
-     - 5.82
-     - 11.91
+     - 17.59
+     - 5.20
+     - 12.39
 
 The rows of the low-gain mode are the project's own, every corner unless marked, on the extracted
 core (``signoff run signoff/cusp.toml``).
@@ -501,99 +506,102 @@ core (``signoff run signoff/cusp.toml``).
      - max
    * - gain step at 900 MHz (dB)
      - 10 to 14
-     - 10.50 (ss_hot)
-     - 11.07
-     - 11.91 (ss_cold_lowres)
+     - 10.97 (ss_hot)
+     - 11.65
+     - 12.39 (ss_cold_lowres)
    * - S11, largest over 400 to 960 MHz (dB)
      - <= -8
-     - -11.77 (ff_hot)
-     - -11.69
-     - -11.23 (ss_hot)
+     - -11.95 (ff_hot)
+     - -11.91
+     - -11.37 (ss_hot)
    * - S11 with 0.2 pF at RFIN (dB)
      - <= -8
-     - -10.99 (ff_cold)
-     - -10.87
-     - -10.41 (ss_hot)
+     - -11.17 (ff_cold)
+     - -11.06
+     - -10.53 (ss_hot)
    * - noise figure at 900 MHz (dB)
      - <= 8
-     - 5.27 (ss_cold)
-     - 6.19
-     - 7.17 (ff_hot)
+     - 5.44 (ss_cold)
+     - 6.48
+     - 7.49 (ff_hot)
    * - 900 MHz gain over supply gain at 1 and 10 MHz, least sample (dB)
      - >= 18
-     - 32.6 (ss_cold)
-     - 43.8
-     - 48.1 (ss_cold_lowres)
+     - 31.0 (ss_cold)
+     - 40.4
+     - 48.1 (ff_cold)
    * - supply-to-differential gain, 400 to 960 MHz, worst sample (dB)
      - <= -10
-     - -17.7 (ff_hot)
-     - -15.2
-     - -13.7 (ss_cold)
+     - -16.7 (ff_cold)
+     - -14.0
+     - -12.2 (ss_hot)
    * - common-mode loop phase margin (deg)
      - >= 50
-     - 59.1 (ss_cold)
-     - 67.3
-     - 74.0 (ff_hot)
+     - 57.8 (ss_cold)
+     - 66.4
+     - 73.5 (ff_hot)
    * - output amplitude balance (dB)
      - <= 1
-     - 0.42 (ff_cold)
-     - 1.17, missed
-     - 1.58 (ss_hot), missed
+     - 0.22 (ss_cold)
+     - 0.70
+     - 1.77 (ss_cold_lowres), missed
    * - output phase from antiphase (deg)
      - <= 10
-     - 2.3 (ss_cold)
-     - 6.0
-     - 9.6 (ff_hot)
+     - 2.5 (ss_cold)
+     - 7.3
+     - 8.6 (ff_hot)
    * - gain drop of a -10 dBm tone (dB)
      - <= 1
-     - -0.27 (ff_cold)
-     - -0.14
-     - 0.04 (ss_hot)
+     - -0.10 (ff_cold)
+     - -0.02
+     - 0.10 (ss_hot)
    * - IIP3, tones at 900 and 920 MHz, tt (dBm)
      - >= 0
      - 
-     - -3.22, missed
+     - 2.64
      - 
    * - switching time, both ways (us)
      - <= 0.5
-     - 0.048 (ff_cold)
-     - 0.063
-     - 0.083 (ss_hot)
+     - 0.065 (ff_cold)
+     - 0.075
+     - 0.093 (ss_hot)
    * - READY after settling, waking in low gain, FC_CYC 0 (us)
      - >= 0 at ss_cold and ss_hot
-     - 0.052 (ss_hot)
+     - 0.077 (ss_hot)
      - 
-     - 0.059 (ss_cold)
+     - 0.080 (ss_cold)
    * - power-down current, GAIN_LO high (uA)
      - <= 2 at ff_hot
      - 
      - 
-     - 0.019 (ff_hot)
+     - 0.018 (ff_hot)
    * - model gain against the schematic at 900 MHz (dB)
      - <= 0.5
-     - 0.068 (ff_cold)
-     - 0.094
-     - 0.138 (ss_hot)
+     - 0.040 (ff_cold)
+     - 0.060
+     - 0.091 (ss_hot)
 
 A negative gain drop is a gain that rises with the tone. The amplitude balance misses its 1 dB at
-tt, ss_hot, ff_hot and ss_cold_lowres: the shunt makes each output the difference of two large
-terms, so the corner spread of the two sides' transconductance ratio, which the high-gain loads
-follow, shows three to four times as large (design notes, "Gain step (low-gain mode)"). The
-low-gain IIP3 stays near the high-gain one because the third-order products come from the
-devices that the pin drives, which the shunt does not relieve. Both rows stand in
-signoff/pending. The noise figure in low gain reads about 0.1 dB low on the extraction, because
-the kit's default noise model gives the conducting native switch a negative noise.
+ss_cold_lowres: the shunt makes each output the difference of two large terms, so the corner
+spread of the two sides' transconductance ratio, which the high-gain loads follow, shows three to
+four times as large, about 2.7 dB from ss_hot (OUTP 0.9 dB under OUTN) to ss_cold_lowres (1.8 dB
+over), against the 2 dB that the row allows (design notes, "Gain step (low-gain mode)"). The row
+stands in signoff/pending. The low-gain IIP3 is 5.6 dB above the high-gain one: the third-order
+products of both modes come mostly from the boosted common-gate slice, whose gate swings with
+the inverter's output, and low gain lowers the inverter's gain. The noise figure in low gain
+reads about 0.1 dB low on the extraction, because the kit's default noise model gives the
+conducting native switch a negative noise.
 
-When to switch. In high gain the input 1 dB compression point at 900 MHz is -8.5 dBm, in low
-gain -0.6 dBm (``make iip3``, results/iip3_sweep.txt, schematic, tt), so a wanted signal or an
-in-band blocker above about -12 dBm at the pin, within 3.5 dB of the high-gain compression, calls
-for the low-gain mode. It costs 10.5 to 11.9 dB of gain and raises the noise figure to 5.3 to
-7.2 dB. After a change of GAIN_LO the gain is within 0.5 dB and the output common mode within 2 %
-of their final values in 0.083 us or less (step bench). ::
+When to switch. In high gain the input 1 dB compression point at 900 MHz is -8.4 dBm, in low
+gain +0.2 dBm, and the IIP3 -3.85 and +2.87 dBm (``make iip3``, results/iip3_sweep.txt,
+schematic, tt), so a wanted signal or an in-band blocker above about -12 dBm at the pin, within
+3.5 dB of the high-gain compression, calls for the low-gain mode. It costs 11.0 to 12.4 dB of
+gain and raises the noise figure to 5.4 to 7.5 dB. After a change of GAIN_LO the gain is within
+0.5 dB and the output common mode within 2 % of their final values in 0.093 us or less (step
+bench). ::
 
    GAIN_LO  ______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____________________
    READY    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-   gain     high         |<= 0.083 us| low                  |<= 0.083 us| high
+   gain     high         |<= 0.093 us| low                  |<= 0.093 us| high
 
 In low gain the model solves the two outputs as coupled nodes: with i1 and i2 the two sides'
 drive currents and Y the outputs' 2 x 2 admittance with the shunt in, vp - vn = (i1 (Y22 + Y21)
@@ -605,7 +613,7 @@ Noise figure
 The noise figure at 900 MHz, with its margin to the 5 dB limit, at each corner (extracted, noise
 bench; the resistive extraction from ``make rc-figures``, results/rc_figures.txt, at the three
 corners it runs; the low-gain mode against its own 8 dB row). The stretch goal of 3.5 dB at tt is
-not met: 4.07 dB is the best drawn figure, and the design notes ("Typical noise figure") give the
+not met: 4.08 dB is the best drawn figure, and the design notes ("Typical noise figure") give the
 three recorded attempts and why the goal is out of reach on this architecture.
 
 .. list-table::
@@ -617,39 +625,39 @@ three recorded attempts and why the goal is out of reach on this architecture.
      - resistive extraction (dB)
      - low gain, extracted (dB)
    * - tt
-     - 4.07
-     - 0.93
-     - 4.35
-     - 6.19
+     - 4.08
+     - 0.92
+     - 4.37
+     - 6.48
    * - ss_cold
-     - 3.42
-     - 1.58
-     - 3.68
-     - 5.27
+     - 3.43
+     - 1.57
+     - 3.70
+     - 5.44
    * - ss_hot
-     - 4.60
-     - 0.40
+     - 4.62
+     - 0.38
      - not run
-     - 6.85
+     - 7.09
    * - ff_cold
      - 3.60
      - 1.40
      - not run
-     - 5.39
+     - 5.66
    * - ff_hot
-     - 4.78
-     - 0.22
-     - 5.05
-     - 7.17
+     - 4.79
+     - 0.21
+     - 5.07
+     - 7.49
    * - ss_cold_lowres
-     - 3.63
-     - 1.37
+     - 3.64
+     - 1.36
      - not run
-     - 5.70
+     - 5.92
 
 The shares of the excess noise factor F - 1 at tt come from the schematic (``make noise-shares
-corner=tt``, which names the schematic's devices and so cannot run on the extraction), where
-F - 1 = 1.47 (3.93 dB) in high gain and 3.10 (6.13 dB) in low gain.
+CORNER=tt`` and ``GAIN_LO=1``, which names the schematic's devices and so cannot run on the extraction), where
+F - 1 = 1.47 (3.94 dB) in high gain and 3.42 (6.45 dB) in low gain.
 
 .. list-table:: shares of F - 1 at tt, schematic
    :header-rows: 1
@@ -658,45 +666,47 @@ F - 1 = 1.47 (3.93 dB) in high gain and 3.10 (6.13 dB) in low gain.
      - high gain
      - low gain
    * - common-gate load M3 (all three slices)
-     - 0.450
-     - 0.406
+     - 0.452
+     - 0.474
    * - common-source stage M2
-     - 0.337
-     - 0.783
+     - 0.336
+     - 0.821
    * - sink M5 with its degeneration
      - 0.166
      - 0.166
    * - common-source load M4 (both slices)
-     - 0.141
-     - 0.345
+     - 0.142
+     - 0.393
    * - sense resistors
      - 0.136
-     - 0.211
-   * - feedforward inverter with its feed
+     - 0.256
+   * - feedforward inverter with its feed and low-gain diode
      - 0.103
-     - 0.093
+     - 0.027
    * - common-gate stage M1 (cancelled)
-     - 0.073
-     - 0.033
+     - 0.076
+     - 0.017
    * - low-gain shunt with its switch
      - 0.001
-     - 0.980
-   * - low-gain source and cap switches
-     - 0.009
-     - 0.026
+     - 1.188
+   * - low-gain source, cap and diode switches
+     - 0.010
+     - 0.017
    * - rest (gate feeds, amplifier, bias)
      - 0.054
-     - 0.058
+     - 0.059
 
 In low gain the shunt's own noise and the larger shares of M2 and its load make up most of the
-rise.
+rise; the inverter's share falls with its gain, since the second diode lowers the inverter noise
+that reaches the boosted slice's gate.
 
 Output balance
 --------------
 
-OUTP's time constant is equalised with OUTN's by 0.84 pF from OUTN to VDD; in high gain OUTP
-carries the open shunt's and the low-gain switches' capacitance, about 0.14 pF, in place of a cap
-of its own. The common-source coupling ratio and boosted share bring OUTN's gain up to OUTP's at
+OUTP's time constant is equalised with OUTN's by 0.90 pF from OUTN to VDD; in high gain OUTP
+carries the open shunt's and the low-gain switches' capacitance in place of a cap of its own
+(about 0.14 pF from the extracted capacitances with the low-gain cap's switch at 20 um; its 40 um
+switch adds more, which OUTN's cap, 15 rather than 14 um long, matches). The common-source coupling ratio and boosted share bring OUTN's gain up to OUTP's at
 the cold corners. The table gives the worst of OUTP against minus OUTN over 400 to 960 MHz (extracted,
 ac bench, rows balance_db and balance_deg).
 
@@ -711,18 +721,18 @@ ac bench, rows balance_db and balance_deg).
      - ff_hot
      - ss_cold_lowres
    * - amplitude (dB)
-     - 0.60
      - 0.58
-     - 0.94
-     - 0.64
-     - 0.77
-     - 0.36
+     - 0.59
+     - 0.93
+     - 0.65
+     - 0.74
+     - 0.38
    * - phase from antiphase (deg)
-     - 8.2
+     - 8.1
      - 7.9
      - 7.3
-     - 8.7
-     - 8.5
+     - 8.6
+     - 8.4
      - 7.1
 
 Supply rejection in band
@@ -733,21 +743,21 @@ supply ripple becomes source-gate ripple on M4b and reaches OUTN at about 1.7 ti
 slice of the common-gate load (M3c, 26 of its 38 fingers) has its gate held to VSS above about
 50 MHz, so the same ripple reaches OUTP alike, and it leaves the core as common mode. The curve
 below is the supply-to-differential gain of the 20 mismatch samples at three corners (extracted,
-psrr bench). Over 400 to 960 MHz it stays at -17.7 dB or less at the five corners and at
--14.0 dB or less at the crossing ss_cold_lowres. Below the band, where the coupled gates'
+psrr bench). Over 400 to 960 MHz it stays at -17.8 dB or less at the five corners and at
+-13.4 dB or less at the crossing ss_cold_lowres. Below the band, where the coupled gates'
 high-pass corners lie, it rises higher, which no row bounds; the curve shows it. At 1 and 10 MHz
-the 900 MHz gain stands 33.2 dB or more above it (psrr row). In low gain the in-band figure is
--13.7 dB or less (supply_band_lo) and the 1 and 10 MHz rejection 32.6 dB or more (psrr_lo).
+the 900 MHz gain stands 32.7 dB or more above it (psrr row). In low gain the in-band figure is
+-12.2 dB or less (supply_band_lo) and the 1 and 10 MHz rejection 31.0 dB or more (psrr_lo).
 
 .. image:: supply.png
 
 Integration notes
 -----------------
 
-* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -9.33 to -8.86 dB
+* RFIN pad and ESD. The benches have no pad. With 0.2 pF more at RFIN, S11 is -9.34 to -8.90 dB
   (ss_cold_lowres), which the project's row s11_pad holds at -8 dB or less at every corner, and
-  the noise figure is 3.48 to 4.84 dB (ff_hot) (``make pad-figures``, results/pad_figures.txt,
-  extracted); in low gain S11 is -10.41 dB or less and the noise figure 7.23 dB or less. The pad
+  the noise figure is 3.49 to 4.85 dB (ff_hot) (``make pad-figures``, results/pad_figures.txt,
+  extracted); in low gain S11 is -10.53 dB or less and the noise figure 7.55 dB or less. The pad
   and its ESD must therefore add 0.2 pF or less.
 * Output common mode. OUTP and OUTN sit at 0.79 V at tt and 0.60 to 0.89 V over the corners and
   the crossing (extracted, wake bench), since the reference is the bias current in res_high_po. The
@@ -771,14 +781,14 @@ Integration notes
      - ff_hot
      - ss_cold_lowres
    * - supply power (mW)
-     - 12.07
-     - 8.77
-     - 10.19
-     - 13.50
-     - 14.85
-     - 8.08
+     - 12.05
+     - 8.76
+     - 10.16
+     - 13.48
+     - 14.81
+     - 8.07
 
-In low gain the supply power is 5.32 mW at ss_cold and 6.23 mW at ss_hot (wake bench, FC_CYC 0),
+In low gain the supply power is 5.07 mW at ss_cold and 5.94 mW at ss_hot (wake bench, FC_CYC 0),
 since the opened cells of the common-source side carry no current.
 
 Sequencer implementation
@@ -820,7 +830,7 @@ Curves
 
 ``make plots`` writes these, and the supply curve shown with the supply rejection above, from the
 run folders of a ``signoff run signoff/cusp.toml`` (extracted core); the ones here are from the
-run of the gain-step change that gave the figures above, with the low-gain mode dotted.
+run of the low-gain diode change that gave the figures above, with the low-gain mode dotted.
 
 .. image:: gain_s11.png
 

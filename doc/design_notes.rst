@@ -683,7 +683,8 @@ What failed on the way:
   and its 0.5 um metal3 straps and OUTP's 0.5 um metal3 column to it add several ohm in series
   (an estimate from the metals' sheet resistance).
   The straps went to 1.5 um and the column to 1.5 um (OUTN's metal4 drop to 1.0 um): 9.73 to
-  10.16 dB, still under 10 dB at tt and ss_cold and open in signoff/pending; the rest of the gap
+  10.16 dB, still under 10 dB at tt and ss_cold (open until the larger step of the inverter's
+  low-gain diode, below, lifted it over 10 dB); the rest of the gap
   has not been traced. The resistive noise figure at ff_hot is 5.05 dB, over the limit there
   (4.96 dB before the gain step), and the least gain 0.63 to 0.72 dB under the capacitance-only
   figure (0.45 to 0.69 dB before); both stand open in signoff/pending with their causes above
@@ -691,8 +692,9 @@ What failed on the way:
   traced.
 
 Figures of ``signoff run signoff/cusp.toml`` on the extracted core of this design, with the
-outputs' route to the shunt widened (above), worst over the five corners and ss_cold_lowres (high
-gain in brackets where a row has both):
+outputs' route to the shunt widened (above), before the inverter's low-gain diode ("iip3_lo"
+below), worst over the five corners and ss_cold_lowres (high gain in brackets where a row has
+both):
 
 ==========================  ========================  =======================================
 row                         limit                     low gain (high gain)
@@ -844,4 +846,43 @@ own, GLOI on the top edge above the inverter, because GLO enters on the bottom e
 rows; lna.spice joins both core pins to GLO, the buffered GAIN_LO. In low gain the inverter's self-bias
 loop gain stays under one at every frequency at the fast corners (-0.55 dB at ff_cold), where it
 has no crossing; the loops bench prints its peak and measures a margin only where the loop
-reaches one. Its figures are in the table of the drawn design above.
+reaches one.
+
+Figures of ``signoff run signoff/cusp.toml -j 6`` (2026-12-24, 1102 s for the rows) on the
+extracted core of the drawn design, worst over the five corners and ss_cold_lowres (high gain in
+brackets where a row has both); the four planted faults were caught:
+
+==========================  ========================  =======================================
+row                         limit                     low gain (high gain)
+==========================  ========================  =======================================
+gain_step                   10 to 14 dB               10.97 (ss_hot) to 12.39 dB
+s11_lo, s11_pad_lo          -8 dB                     -11.37, -10.53 dB (-9.50, -8.90 dB)
+nf_lo                       8 dB                      7.49 dB at ff_hot (4.79 dB)
+balance_db_lo               1 dB                      1.77 dB at ss_cold_lowres, missed (0.93 dB)
+balance_deg_lo              10 degrees                8.65 degrees at ff_hot (8.63 degrees)
+psrr_lo, 20 samples         18 dB                     31.0 dB (32.7 dB)
+supply_band_lo, 20 samples  -10 dB                    -12.22 dB (-13.41 dB)
+cm_pm_lo                    50 degrees                57.8 degrees at ss_cold (66.3 degrees)
+compression_lo              1 dB                      0.10 dB (gain rises by up to 0.10 dB)
+iip3_lo, tt                 0 dBm                     +2.64 dBm (-2.96 dBm)
+step_settle                 0.5 us                    0.093 us at ss_hot
+ready_margin_lo             0 us                      0.077 us at ss_hot (0.041 us)
+pdn_lo, ff_hot              2 uA                      0.018 uA (0.029 uA)
+model_gain_lo               0.5 dB                    0.09 dB at ss_hot
+==========================  ========================  =======================================
+
+Against the design before the diode, the step grew by 0.4 to 0.6 dB, and nf_lo rose by 0.17 to
+0.32 dB with it (the low-gain noise at the devices was not traced). In high gain the least gain
+fell from 17.03 to 16.92 dB (ff_hot) and the balance stayed within 0.03 dB of its figures before
+(0.93 dB at ss_hot); the step bench's settling grew from 0.083 to 0.093 us at ss_hot. iip3_lo is
+met; balance_db_lo stands in signoff/pending.
+
+On the resistive extraction (``make rc-figures``, 2026-12-25) the step is 10.49 / 10.16 /
+10.75 dB at tt / ss_cold / ff_hot, 1.07 to 1.24 dB under the capacitance-only step as before, so
+the larger step lifts it over 10 dB there. An ac run of the same resistive configuration with
+ss_hot, ff_cold and ss_cold_lowres added (a scratch copy of build/rc/figures_rc.toml with those
+three corners, ``signoff sim ... ac --corner ss_hot,ss_cold_lowres,ff_cold -j 3``) gave 10.00,
+10.98 and 10.76 dB: ss_hot sits at the row's edge. The least gain there is 0.60 to 0.80 dB under
+the capacitance-only figure over the three corners of ``make rc-figures`` (0.63 to 0.72 dB
+before the diode), and the noise figure 0.27 to 0.29 dB over it (5.07 dB at ff_hot); neither
+change has been traced to its devices.

@@ -13,9 +13,10 @@ to VSS in band, so supply ripple reaches OUTP as it reaches OUTN through the com
 slice, and leaves as common mode. A five-transistor OTA holds the output common
 mode at 0.8 V made from the bias current in res_high_po. A wake-up sequencer on sky130_fd_sc_hd,
 clocked at 32 MHz, runs fast-charge, settle and clamp release, and raises READY. For strong-signal
-sites GAIN_LO selects a low-gain mode, 10.5 to 11.9 dB lower, with the match kept: a differential
-shunt closes between the outputs and the common-source side's west cells are opened at their
-sources.
+sites GAIN_LO selects a low-gain mode, 11.0 to 12.4 dB lower, with the match kept: a differential
+shunt closes between the outputs, the common-source side's west cells are opened at their
+sources, and a second diode load lowers the inverter's gain, so that the boosted common-gate slice
+swings less.
 
 ```
                                    VDD
@@ -35,9 +36,10 @@ sources.
     RFIN -> Cin -> inverter (lvt, 0.9 mA fed) -> Cb3 -> G3B   CMG -> Rg3 -> G3B
     RFIN ----------------------------------------> Cb4 -> G4B     CMG -> Rg4 -> G4B
     RFIN ----------------------------------------> Ccs -> G2      VB2 -> Rcs -> G2
-    CMG -> Rg3a -> G3A, Cg3a to VSS                                 OUTN: 0.84 pF to VDD
+    CMG -> Rg3a -> G3A, Cg3a to VSS                                 OUTN: 0.90 pF to VDD
     GAIN_LO (kit buffer, inverter) -> GLO: OUTP - 7 x Rs1 unit - native nfet - 7 x Rs1 unit - OUTN,
-        0.8 pF onto OUTP; GLOB, GLO: M2's west 72 fingers and the load's west 110 opened
+        0.8 pF onto OUTP; GLOB, GLO: M2's west 78 fingers and the load's west 110 opened;
+        GLOI (= GLO): a second lvt diode onto the inverter's output, its gain 2.5-2.9 -> 1.0-1.5 at 900 MHz
     20 uA x 40 kohm (res_high_po) = Vref -> OTA -> CMO = CMG (20 pF to VDD)
     EN -> kit buffer -> power-down switches;  CLK, FC_CYC -> cusp_seq -> FC, CLAMP, READY
 ```
@@ -50,12 +52,14 @@ ends SIGNOFF PASS with core_gain met on the extracted core.
 
 Sign-off stays on the capacitance-only extraction. The core's figures on Magic's resistive
 extraction, beside the capacitance-only ones at tt, ss_cold and ff_hot, are in
-results/rc_figures.txt from `make rc-figures` (2026-12-24, on the core of the gain-step change):
-the least gain is 0.63 to 0.72 dB lower (16.40 dB at ff_hot), the noise figure 0.26 to 0.27 dB
-higher (5.05 dB at ff_hot, over the 5 dB limit there), the gain step about 1.1 dB smaller (9.73
-to 10.16 dB), S11 -10.08 dB or less, and the supply inside the core drops at most 9.8 mV at
-ff_hot. These gaps stand open in signoff/pending, with their causes, where traced, in the design
-notes.
+results/rc_figures.txt from `make rc-figures` (2026-12-25, on the core with the inverter's
+low-gain diode): the least gain is 0.60 to 0.80 dB lower (16.31 dB at ff_hot), the noise figure
+0.27 to 0.29 dB higher (5.07 dB at ff_hot, over the 5 dB limit there), the gain step 1.07 to
+1.24 dB smaller (10.16 to 10.75 dB), S11 -10.13 dB or less, and the supply inside the core drops
+at most 9.8 mV at ff_hot. An ac run of the same resistive configuration at the other three
+corners gave a step of 10.00 dB at ss_hot, at the row's edge, and 10.76 and 10.98 dB at ff_cold
+and ss_cold_lowres. The gain and noise gaps stand open in signoff/pending, with their causes,
+where traced, in the design notes.
 
 The three columns come from these runs, all on the same sources:
 
@@ -73,47 +77,47 @@ Ranges are over the five corners and the crossing ss_cold_lowres.
 
 | figure | limit of the specification | model | schematic | extracted |
 |---|---|---|---|---|
-| differential gain, 400 to 960 MHz | 14 dB or more | 18.7 to 21.1 dB at 900 MHz | 18.5 (ff_hot) to 20.8 dB | 17.0 (ff_hot) to 18.4 dB |
-| model gain against the schematic | within 0.5 dB | 0.137 to 0.224 dB (ff_cold) | | |
-| noise figure at 900 MHz | 5 dB or less | 3.29 to 4.63 dB | 3.29 to 4.63 dB (ff_hot) | 3.42 to 4.78 dB (ff_hot) |
-| noise figure at tt (stretch) | 3.5 dB or less | 3.93 dB | 3.93 dB, missed | 4.07 dB, missed (out of reach, signoff/pending) |
-| S11, 400 to 960 MHz | -8 dB or less | | -11.4 to -10.7 dB (ss_cold_lowres) | -9.94 to -9.46 dB (ss_cold_lowres) |
-| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -9.98 dB (ss_cold_lowres) or less | -8.86 dB (ss_cold_lowres) or less |
+| differential gain, 400 to 960 MHz | 14 dB or more | 18.6 to 21.0 dB at 900 MHz | 18.4 (ff_hot) to 20.7 dB | 16.9 (ff_hot) to 18.2 dB |
+| model gain against the schematic | within 0.5 dB | 0.149 to 0.229 dB (ff_cold) | | |
+| noise figure at 900 MHz | 5 dB or less | 3.29 to 4.63 dB | 3.29 to 4.63 dB (ff_hot) | 3.43 to 4.79 dB (ff_hot) |
+| noise figure at tt (stretch) | 3.5 dB or less | 3.94 dB | 3.94 dB, missed | 4.08 dB, missed (out of reach, signoff/pending) |
+| S11, 400 to 960 MHz | -8 dB or less | | -11.4 to -10.7 dB (ss_cold_lowres) | -9.95 to -9.50 dB (ss_cold_lowres) |
+| S11 with 0.2 pF at RFIN | -8 dB or less (own row) | | -10.00 dB (ss_cold_lowres) or less | -8.90 dB (ss_cold_lowres) or less |
 | least real input admittance, 1 MHz to 20 GHz | above zero (own row) | | 15.2 mS (ss_hot) or more | 14.9 mS (ss_hot) or more |
-| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.0 dB or more, no mismatch | 35.0 dB (ff_hot, 20 samples) or more | 33.2 dB (ff_hot, 20 samples) or more |
-| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -11.0 dB (ss_cold, 20 samples) or less | -14.0 dB (ss_cold_lowres, 20 samples) or less |
-| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 1.02 dB (ss_cold), missed on the schematic | 0.94 dB (ss_hot) or less |
-| output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 6.4 degrees (ss_cold_lowres) or less | 8.7 degrees (ff_cold) or less |
-| common-mode loop phase margin | 50 degrees or more | | 67.0 to 77.7 degrees | 66.4 (ss_cold) to 77.2 degrees |
+| 900 MHz gain over supply gain at 1 and 10 MHz | 18 dB or more | 36.0 dB or more, no mismatch | 35.1 dB (ff_hot, 20 samples) or more | 32.7 dB (ff_hot, 20 samples) or more |
+| supply-to-differential gain, 400 to 960 MHz | -10 dB or less (own row) | | -12.9 dB (ss_cold, 20 samples) or less | -13.4 dB (ss_cold_lowres, 20 samples) or less |
+| output amplitude balance, 400 to 960 MHz | 1 dB or less (own row) | | 1.09 dB (ss_cold), missed on the schematic | 0.93 dB (ss_hot) or less |
+| output phase from antiphase, 400 to 960 MHz | 10 degrees or less (own row) | | 6.3 degrees (ss_cold_lowres) or less | 8.6 degrees (ff_cold) or less |
+| common-mode loop phase margin | 50 degrees or more | | 67.0 to 77.7 degrees | 66.3 (ss_cold) to 77.2 degrees |
 | inverter loop phase margin | 50 degrees or more | | 101 degrees or more | 101 degrees (ss_cold_lowres) or more |
-| supply power at typical | 18 mW or less | 12.1 mW | 12.1 mW | 12.1 mW |
+| supply power at typical | 18 mW or less | 12.0 mW | 12.0 mW | 12.0 mW |
 | common mode within 2 % after enable | 2 us or less | 0.46 to 1.00 us (from the extracted wake runs) | 0.45 to 0.99 us | 0.46 to 1.00 us (ss_cold, FC_CYC 15) |
-| common mode settled before READY | 0 us or more (own row) | | 0.064 us (ss_hot, FC_CYC 0) or more | 0.040 us (ss_cold, FC_CYC 0) or more |
+| common mode settled before READY | 0 us or more (own row) | | 0.065 us (ss_cold, FC_CYC 0) or more | 0.041 us (ss_cold, FC_CYC 0) or more |
 | power-down current at ff, 1.98 V, 85 C | 2 uA or less | 0.021 uA (VDD only) | 0.027 uA | 0.029 uA |
-| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.6 dB (ff_hot) or more, 19.9 dB at tt | 17.2 dB (ff_hot) or more, 18.1 dB at tt |
-| IIP3, two tones at typical | -15 dBm or better (stretch) | | -3.85 dBm (make iip3) | -3.1 dBm |
+| whole circuit woken by the sequencer, 900 MHz gain | 14 dB or more | | 18.5 dB (ff_hot) or more, 19.8 dB at tt | 17.0 dB (ff_hot) or more, 17.9 dB at tt |
+| IIP3, two tones at typical | -15 dBm or better (stretch) | | -3.85 dBm (make iip3) | -3.0 dBm |
 | sequencer testbench, failed checks | none | | | 0, RTL and gate netlist in Icarus |
 | sequencer reset test, unknown outputs | none | | | 0, RTL and gate netlist in Icarus |
 | place and route of the sequencer, slow and fast, 5 % derate | no violation, no negative slack | | | 0 violations, setup slack 12.85 ns (ss_cold), hold slack 0.21 ns (ff_cold), `sh flow/run.sh` |
-| low gain: step at 900 MHz | 10 to 14 dB (own row) | | 12.2 to 13.2 dB (ss_cold_lowres) | 10.5 (ss_hot) to 11.9 dB |
-| low gain: S11, and with 0.2 pF at RFIN | -8 dB or less (own rows) | | -13.6 dB, -12.5 dB (ss_hot) or less | -11.2 dB, -10.4 dB (ss_hot) or less |
-| low gain: noise figure at 900 MHz | 8 dB or less (own row) | 5.15 to 7.18 dB | 5.07 to 7.02 dB (ff_hot) | 5.27 to 7.17 dB (ff_hot) |
-| low gain: 900 MHz gain over supply gain, 20 samples | 18 dB or more (own row) | | 34.3 dB (ss_cold) or more | 32.6 dB (ss_cold) or more |
-| low gain: supply-to-differential gain, 20 samples | -10 dB or less (own row) | | -12.3 dB (ss_cold) or less | -13.7 dB (ss_cold) or less |
-| low gain: common-mode loop phase margin | 50 degrees or more (own row) | | 60.0 degrees (ss_cold) or more | 59.1 degrees (ss_cold) or more |
-| low gain: output amplitude balance | 1 dB or less (own row) | | 2.58 dB (ss_hot), missed | 1.58 dB (ss_hot), missed at four corners (signoff/pending) |
-| low gain: output phase from antiphase | 10 degrees or less (own row) | | 10.0 degrees (ss_hot), missed on the schematic | 9.6 degrees (ff_hot) or less |
-| low gain: gain drop of a -10 dBm tone | 1 dB or less (own row) | | -0.20 dB (ss_hot) or less | 0.04 dB (ss_hot) or less |
-| low gain: IIP3 at typical | 0 dBm or better (own row) | | -3.90 dBm (make iip3) | -3.2 dBm, missed (signoff/pending) |
-| gain-step switching time, both ways | 0.5 us or less (own row) | | 0.077 us (ss_hot) or less | 0.083 us (ss_hot) or less |
-| low gain: READY after settling, FC_CYC 0 | 0 us or more at ss_cold and ss_hot (own row) | | 0.066 us (ss_hot) or more | 0.052 us (ss_hot) or more |
-| low gain: power-down current at ff_hot | 2 uA or less (own row) | | 0.018 uA | 0.019 uA |
-| low gain: model gain against the schematic | within 0.5 dB (own row) | 0.068 to 0.138 dB (ss_hot) | | |
+| low gain: step at 900 MHz | 10 to 14 dB (own row) | | 12.7 to 13.8 dB (ss_cold_lowres) | 11.0 (ss_hot) to 12.4 dB |
+| low gain: S11, and with 0.2 pF at RFIN | -8 dB or less (own rows) | | -13.8 dB, -12.6 dB (ss_hot) or less | -11.4 dB, -10.5 dB (ss_hot) or less |
+| low gain: noise figure at 900 MHz | 8 dB or less (own row) | 5.36 to 7.54 dB | 5.26 to 7.36 dB (ff_hot) | 5.44 to 7.49 dB (ff_hot) |
+| low gain: 900 MHz gain over supply gain, 20 samples | 18 dB or more (own row) | | 31.3 dB (ss_cold) or more | 31.0 dB (ss_cold) or more |
+| low gain: supply-to-differential gain, 20 samples | -10 dB or less (own row) | | -11.4 dB (ss_cold) or less | -12.2 dB (ss_hot) or less |
+| low gain: common-mode loop phase margin | 50 degrees or more (own row) | | 58.5 degrees (ss_cold) or more | 57.8 degrees (ss_cold) or more |
+| low gain: output amplitude balance | 1 dB or less (own row) | | 2.36 dB (ss_hot), missed | 1.77 dB (ss_cold_lowres), missed there (signoff/pending) |
+| low gain: output phase from antiphase | 10 degrees or less (own row) | | 10.6 degrees (ss_hot), missed on the schematic | 8.6 degrees (ff_hot) or less |
+| low gain: gain drop of a -10 dBm tone | 1 dB or less (own row) | | -0.11 dB (ss_hot) or less | 0.10 dB (ss_hot) or less |
+| low gain: IIP3 at typical | 0 dBm or better (own row) | | +2.87 dBm (make iip3) | +2.6 dBm |
+| gain-step switching time, both ways | 0.5 us or less (own row) | | 0.087 us (ss_hot) or less | 0.093 us (ss_hot) or less |
+| low gain: READY after settling, FC_CYC 0 | 0 us or more at ss_cold and ss_hot (own row) | | 0.090 us (ss_hot) or more | 0.077 us (ss_hot) or more |
+| low gain: power-down current at ff_hot | 2 uA or less (own row) | | 0.017 uA | 0.018 uA |
+| low gain: model gain against the schematic | within 0.5 dB (own row) | 0.040 to 0.091 dB (ss_hot) | | |
 
 The rows marked as the project's own are not limits of the specification. The output time
 constants and the supply match were set on the extraction, whose wiring and switch junctions the
 schematic only estimates, so on the schematic the high-gain amplitude balance misses at ss_cold
-(1.02 dB) and the low-gain phase at ss_hot (10.0 degrees); the rows judge the drawn core. The
+(1.09 dB) and the low-gain phase at ss_hot (10.6 degrees); the rows judge the drawn core. The
 schematic column comes from `make schematic-figures` (results/schematic_figures.txt) of this
 change, the model column from the model bench of the signoff run.
 
@@ -182,14 +186,14 @@ about 70 % to the 8-core time, mostly the 240 mismatch runs of psrr_lo and suppl
 the transients of the step, compress and low-gain wake rows. The twelve wake transients on the extracted core take most of the time, and
 they need the 0.1 ns step bound (see the design notes).
 
-signoff/pending holds the items that stand open. Two rows of the low-gain mode miss on the
-extracted core: the output amplitude balance, 1.56 dB against 1 dB at ss_hot and over 1 dB at
-four corners, which three recorded attempts and the analysis in the design notes ("Gain step
-(low-gain mode)") trace to the corner spread of the two sides' transconductance ratio, and the
-low-gain IIP3, -3.2 dBm against 0 dBm, with no attempt made yet. The stretch row nf_typ, 4.08 dB
-against 3.5 dB at tt, is out of reach on this architecture (design notes, "Typical noise
-figure"). The high-gain balance misses at the crossing ss, 1.62 V, 85 C with low resistors and
-capacitors (1.10 dB, doc/crossings.rst). The figures of the resistive extraction (`make
-rc-figures`) stand open too: the gain 0.65 to 0.74 dB and the noise figure 0.26 to 0.28 dB apart
-from the capacitance-only ones, the noise figure over 5 dB at ff_hot there, and the gain step
-under 10 dB there. Each has its cause, or says that it has not been traced, in the design notes.
+signoff/pending holds the items that stand open. One row of the low-gain mode misses on the
+extracted core: the output amplitude balance, 1.77 dB against 1 dB at ss_cold_lowres (met at the
+other five corners), which four recorded attempts and the analysis in the design notes ("Gain
+step (low-gain mode)") trace to the corner spread of the two sides' transconductance ratio. The
+stretch row nf_typ, 4.08 dB against 3.5 dB at tt, is out of reach on this architecture (design
+notes, "Typical noise figure"). The high-gain balance misses at the crossing ss, 1.62 V, 85 C
+with low resistors and capacitors (1.15 dB), and the low-gain balance at the two crossings with
+high passives (Specification crossings, "Crossings of the margin rows"). The figures of the
+resistive extraction (`make rc-figures`) stand open too: the gain 0.60 to 0.80 dB and the noise
+figure 0.27 to 0.29 dB apart from the capacitance-only ones, and the noise figure over 5 dB at
+ff_hot there. Each has its cause, or says that it has not been traced, in the design notes.
