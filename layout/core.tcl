@@ -448,7 +448,7 @@ proc low_gain_diode {yline} {
     set x2 [expr {[lindex $vss end 0] + 0.8}]
     rect metal5 $x1 [expr {[lindex $vss 0 1] - 0.8}] $x2 [expr {$yline + 2.0}]
 
-    # diode drains to the switch's end strips, two cuts a level for the diode's 0.4 mA
+    # diode drains to the switch's end strips, two cuts a level for the diode's current
     set xa [expr {[dict get $xmdl cx] + 1.5}]
     set xb [expr {[dict get $xmdl cx] - 2.76}]
     set xc [expr {[dict get $xmsdl cx] - [dict get $xmsdl rx] - 0.2}]
