@@ -176,16 +176,17 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 1000 s of wall time on commit
-42ed30d (the inverter's low-gain diode), with an empty HOME: 80 unit tests OK, core SIGNOFF PASS,
-and cusp SIGNOFF OPEN with 39 of 40 rows met and the one miss listed in signoff/pending; its
-figures agree with those of the run that gave the figures here to six significant digits or
-better. On ad5144c (the gain step) it took 1365 s and before the gain step 797 s (899b982); the
-difference between 1365 and 1000 s, with nearly the same rows, has not been traced. Held to two
-cores (`taskset -c 0,1`, which signoff takes as its pool) it took 2123 s on 3a96ea8, before the
-noise-figure work, and has not been rerun since; the gain step added the 240 mismatch runs of
-psrr_lo and supply_band_lo and the transients of the step, compress and low-gain wake rows. The twelve wake transients on the extracted core take most of the time, and
-they need the 0.1 ns step bound (see the design notes).
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 1000 s of wall time on commit 42ed30d
+(the inverter's low-gain diode), with an empty HOME: 80 unit tests OK, core SIGNOFF PASS, and cusp
+SIGNOFF OPEN with 39 of 40 rows met and the one miss listed in signoff/pending; its figures agree
+with those of the run that gave the figures here to six significant digits or better. On ad5144c
+(the gain step) it took 1365 s and before the gain step 797 s (899b982); the difference between 1365
+and 1000 s, with nearly the same rows, has not been traced. Held to two cores (`taskset -c 0,1`,
+which signoff takes as its pool) it took 4466 s on 9da9d65, with the same verdicts, of which the
+cusp rows took 4182 s: 62 % of the 2-hour limit, against 2123 s on 3a96ea8 before the noise-figure
+and gain-step work. The gain step added the 240 mismatch runs of psrr_lo and supply_band_lo and the
+transients of the step, compress and low-gain wake rows. The twelve wake transients on the extracted
+core take most of the time, and they need the 0.1 ns step bound (see the design notes).
 
 signoff/pending holds the items that stand open. One row of the low-gain mode misses on the
 extracted core: the output amplitude balance, 1.77 dB against 1 dB at ss_cold_lowres (met at the
