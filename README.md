@@ -184,9 +184,12 @@ with those of the run that gave the figures here to six significant digits or be
 and 1000 s, with nearly the same rows, has not been traced. Held to two cores (`taskset -c 0,1`,
 which signoff takes as its pool) it took 4466 s on 9da9d65, with the same verdicts, of which the
 cusp rows took 4182 s: 62 % of the 2-hour limit, against 2123 s on 3a96ea8 before the noise-figure
-and gain-step work. The gain step added the 240 mismatch runs of psrr_lo and supply_band_lo and the
-transients of the step, compress and low-gain wake rows. The twelve wake transients on the extracted
-core take most of the time, and they need the 0.1 ns step bound (see the design notes).
+and gain-step work. In that run the ngspice runs of the cusp rows took 8116 s together (from the
+times of each run folder's deck and log): the fourteen wake transients on the extracted core (twelve
+in high gain, two of ready_margin_lo) 6118 s, the six func transients 1216 s, the step, compress and
+iip3 transients 519 s, and the 240 mismatch runs of the psrr bench, which gives the psrr and
+supply_band rows of both modes, 205 s. The wake transients need the 0.1 ns step bound (see the
+design notes).
 
 signoff/pending holds the items that stand open. One row of the low-gain mode misses on the
 extracted core: the output amplitude balance, 1.77 dB against 1 dB at ss_cold_lowres (met at the
