@@ -68,7 +68,8 @@ Pins
    * - EN
      - in
      - CMOS, VDD
-     - high enables; low powers down at once, with or without the clock
+     - high enables; low powers down at once, with or without the clock; hold low while VDD ramps,
+       until VDD is within 1.62 to 1.98 V (no power-on reset)
    * - CLK
      - in
      - CMOS, 32 MHz
@@ -84,12 +85,15 @@ Pins
    * - READY
      - out
      - CMOS
-     - high once the clamp has opened and the output is valid
+     - high once the clamp has opened and the output is valid, after a wake-up from EN low
 
 Power states
 ------------
 
-EN low is the sequencer's asynchronous reset. EN drives the power-down switches through a kit
+EN low is the sequencer's asynchronous reset, and its only one: the sequencer has no power-on
+reset. EN must therefore be held low while VDD ramps and until VDD is within 1.62 to 1.98 V. With
+EN high through the ramp the flops start in whatever state they power up in, and READY can rise
+before the output has settled. EN drives the power-down switches through a kit
 buffer, so power-down needs no clock. After EN rises, a two-flop synchroniser starts the sequence.
 
 .. list-table::
@@ -198,13 +202,13 @@ from EN to settling (extracted, wake bench) and READY's margin over it.
      - 0.175
      - 0.443
 
-The margin grows by about 17 to 22 ns for each extra cycle at the slow corners. FC_CYC 0 gives the
-fastest wake-up, with 41 ns of margin at ss_cold. FC_CYC 4 is the recommended setting: READY comes
-about 0.94 us after EN with roughly 110 to 135 ns of margin at the slow corners. Waking in low gain at
-FC_CYC 0 leaves 77 to 80 ns at ss_hot and ss_cold. Values between 0 and 15
-follow the model's straight line between the two simulated ends and were not simulated on
-transistors. The model (model/cusp_model.sv) holds its output invalid for this delay after EN
-rises, and the sequencer's testbench checks that READY never rises before it.
+FC_CYC 0 gives the fastest wake-up, with 41 ns of margin at ss_cold. FC_CYC 4 is the recommended
+setting: by the same edge count READY comes 0.94 to 0.97 us after EN, and the margin lies between
+those at FC_CYC 0 and 15. Waking in low gain at FC_CYC 0 leaves 77 to 80 ns at ss_hot and ss_cold.
+The project's wake runs simulate FC_CYC 0 and 15 only. For the values between, the model
+(model/cusp_model.sv) takes the settling time on the straight line between the two simulated ends;
+it holds its output invalid for that time after EN rises, and the sequencer's testbench checks
+that READY never rises before it.
 
 Performance
 -----------
