@@ -176,12 +176,13 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 1000 s of wall time on commit 42ed30d
-(the inverter's low-gain diode), with an empty HOME: 80 unit tests OK, core SIGNOFF PASS, and cusp
-SIGNOFF OPEN with 39 of 40 rows met and the one miss listed in signoff/pending; its figures agree
-with those of the run that gave the figures here to six significant digits or better. On ad5144c
-(the gain step) it took 1365 s and before the gain step 797 s (899b982); the difference between 1365
-and 1000 s, with nearly the same rows, has not been traced. Held to two cores (`taskset -c 0,1`,
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 2261 s of wall time on commit 5e4bcb5
+(a change to the datasheet alone), with an empty HOME: 80 unit tests OK (251 s), core SIGNOFF PASS,
+and cusp SIGNOFF OPEN with 39 of 40 rows met (1877 s), the lock compared on both of its limits, and
+the one miss listed in signoff/pending; every figure of its cusp value table equals the one
+committed in results/. On 42ed30d (the inverter's low-gain diode) the same run took 1000 s, on
+ad5144c (the gain step) 1365 s and before the gain step 797 s (899b982); the rise from 1000 to
+2261 s, with the same rows and figures, has not been traced. Held to two cores (`taskset -c 0,1`,
 which signoff takes as its pool) it took 4466 s on 9da9d65, with the same verdicts, of which the
 cusp rows took 4182 s: 62 % of the 2-hour limit, against 2123 s on 3a96ea8 before the noise-figure
 and gain-step work. In that run the ngspice runs of the cusp rows took 8116 s together (from the
