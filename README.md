@@ -176,21 +176,23 @@ An unknown corner such as `make sim CORNER=nokit` stops with an error before any
 | tests/ | unit tests, block benches of the bias and the sequencer, planted faults, test cases |
 | doc/ | datasheet, design notes, design review |
 
-CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 2261 s of wall time on commit 5e4bcb5
-(a change to the datasheet alone), with an empty HOME: 80 unit tests OK (251 s), core SIGNOFF PASS,
-and cusp SIGNOFF OPEN with 39 of 40 rows met (1877 s), the lock compared on both of its limits, and
-the one miss listed in signoff/pending; every figure of its cusp value table equals the one
-committed in results/. On 42ed30d (the inverter's low-gain diode) the same run took 1000 s, on
-ad5144c (the gain step) 1365 s and before the gain step 797 s (899b982); the rise from 1000 to
-2261 s, with the same rows and figures, has not been traced. Held to two cores (`taskset -c 0,1`,
-which signoff takes as its pool) it took 4466 s on 9da9d65, with the same verdicts, of which the
-cusp rows took 4182 s: 62 % of the 2-hour limit, against 2123 s on 3a96ea8 before the noise-figure
-and gain-step work. In that run the ngspice runs of the cusp rows took 8116 s together (from the
-times of each run folder's deck and log): the fourteen wake transients on the extracted core (twelve
-in high gain, two of ready_margin_lo) 6118 s, the six func transients 1216 s, the step, compress and
-iip3 transients 519 s, and the 240 mismatch runs of the psrr bench, which gives the psrr and
-supply_band rows of both modes, 205 s. The wake transients need the 0.1 ns step bound (see the
-design notes).
+CI runs `bash .ci/run` in a fresh clone. On 8 cores it took 844 s of wall time on commit 4da6966 (a
+change to the README alone), with an empty HOME: 80 unit tests OK (126 s), core SIGNOFF PASS, and
+cusp SIGNOFF OPEN with 39 of 40 rows met (656 s), the lock compared on both of its limits, the four
+faults caught, and the one miss listed in signoff/pending; its cusp value table agrees with the
+committed one to 5 parts in 100,000 or better (the largest difference in the power-down current of
+pdn_lo at ff_hot). With the same circuits and benches, whose later commits changed comments and
+documents alone, it took 1000 s on 42ed30d (the inverter's low-gain diode) and 2261 s on 5e4bcb5,
+each on the machine of an earlier session; on ad5144c (the gain step) it took 1365 s and before the
+gain step 797 s (899b982). The spread between machines has not been traced. Held to two cores
+(`taskset -c 0,1`, which signoff takes as its pool) it took 4466 s on 9da9d65, with the same
+verdicts, of which the cusp rows took 4182 s: 62 % of the 2-hour limit, against 2123 s on 3a96ea8
+before the noise-figure and gain-step work. In that run the ngspice runs of the cusp rows took 8116
+s together (from the times of each run folder's deck and log): the fourteen wake transients on the
+extracted core (twelve in high gain, two of ready_margin_lo) 6118 s, the six func transients 1216 s,
+the step, compress and iip3 transients 519 s, and the 240 mismatch runs of the psrr bench, which
+gives the psrr and supply_band rows of both modes, 205 s. The wake transients need the 0.1 ns step
+bound (see the design notes).
 
 signoff/pending holds the items that stand open. One row of the low-gain mode misses on the
 extracted core: the output amplitude balance, 1.77 dB against 1 dB at ss_cold_lowres (met at the
